@@ -23,6 +23,10 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+test: netlists
+	/usr/bin/python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
 signoff: netlists
 	signoff run $(CONFIG)
 
