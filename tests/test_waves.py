@@ -69,6 +69,21 @@ def test_ratio_is_slow_period_over_fast(tmp_path, capsys):
     assert result["div_ratio"] == [pytest.approx(8, abs=1e-3)]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_pushing_over_nominal(tmp_path, capsys, order):
+    time = np.arange(0, 8e-9, STEP)
+    paths = [table(tmp_path / f"{freq}.txt", time, {"clk": square(time, freq, 50)}) for freq in (2.55e9, 2e9, 2.45e9)]
+    high, nominal, low = paths[::order]
+    result = figures(capsys, "push", high, nominal, low, "--signal", "clk", "--level", 0.6)
+    assert result["push_pct"] == [pytest.approx(5, rel=1e-2)]
+
+
+def test_pushing_needs_every_file(tmp_path, capsys):
+    time = np.arange(0, 8e-9, STEP)
+    path = table(tmp_path / "w.txt", time, {"clk": square(time, 2.5e9, 50)})
+    assert waves.main(["push", path, path, str(tmp_path / "none.txt"), "--signal", "clk", "--level", "0.6"]) == 1
+
+
 @pytest.mark.parametrize("high_pct", [30, 70])
 def test_duty(tmp_path, capsys, high_pct):
     time = np.arange(0, 5e-9, STEP / 10)

@@ -4,7 +4,7 @@ import sys
 UNITS = ["b0", "b1", "b1", "b2", "b2", "b2", "b2"]  # binary weights as repeated units
 PINS = [("iopin", "out"), ("ipin", "b0"), ("ipin", "b1"), ("ipin", "b2"), ("iopin", "vss")]
 UNIT = "w=3.2e-6 l=3.2e-6"
-FIXED = "w=3.6e-6 l=3.6e-6"
+FIXED = "w=4.6e-6 l=4.6e-6"
 SWITCH = "l=0.13u w=2u ng=1"
 
 
@@ -13,7 +13,7 @@ def schematic():
              "T {typed out by tools/bank_schematic.py} -80 -360 0 0 0.2 0.2 {}",
              "T {cap_cmim 3.2u x 3.2u, about 15 fF: unit for a band step near 9% at code 0 to 1} -80 -330 0 0 0.2 0.2 {}",
              "T {switch 2u/0.13u per unit: R_on C w below 0.1 at 4 GHz, off residue under 15% of the unit} -80 -300 0 0 0.2 0.2 {}",
-             "T {fixed cap_cmim 3.6u x 3.6u, about 20 fF: sets C0 so that band 3 sits near 2.5 GHz at mid control} 1400 -300 0 0 0.2 0.2 {}"]
+             "T {fixed cap_cmim 4.6u x 4.6u, about 32 fF: sets C0 so that band 3 sits near 2.5 GHz at mid control} 1400 -300 0 0 0.2 0.2 {}"]
     for number, (kind, name) in enumerate(PINS, start=1):
         lines.append(f"C {{{kind}.sym}} -300 {-280 + 30 * number} 0 0 {{name=p{number} lab={name}}}")
 

@@ -215,6 +215,11 @@ def startup(waves, en, kick, level, pairs, vbn=None, settle=20e-9):
     return figures
 
 
+def pushing(paths, signal, level, start, stop):
+    high, nominal, low = (frequency(read(path).window(start, stop), signal, level) for path in paths)
+    return [("push_pct", 100 * abs(high - low) / nominal)]
+
+
 def bands(path):
     try:
         with open(path) as handle:
@@ -321,6 +326,15 @@ def parser():
     sub.add_argument("--vbn")
     sub.add_argument("--settle", type=float, default=20e-9)
 
+    sub = commands.add_parser("push")
+    sub.add_argument("high")
+    sub.add_argument("nominal")
+    sub.add_argument("low")
+    sub.add_argument("--from", dest="start", type=float)
+    sub.add_argument("--to", dest="stop", type=float)
+    sub.add_argument("--signal", required=True)
+    sub.add_argument("--level", type=float, required=True)
+
     sub = commands.add_parser("bands")
     sub.add_argument("table")
     return top
@@ -329,6 +343,8 @@ def parser():
 def figures(args):
     if args.command == "bands":
         return bands(args.table)
+    if args.command == "push":
+        return pushing((args.high, args.nominal, args.low), args.signal, args.level, args.start, args.stop)
     waves = read(args.file)
     if args.start is not None or args.stop is not None:
         waves = waves.window(args.start, args.stop)

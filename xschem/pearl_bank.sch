@@ -7,7 +7,7 @@ E {}
 T {typed out by tools/bank_schematic.py} -80 -360 0 0 0.2 0.2 {}
 T {cap_cmim 3.2u x 3.2u, about 15 fF: unit for a band step near 9% at code 0 to 1} -80 -330 0 0 0.2 0.2 {}
 T {switch 2u/0.13u per unit: R_on C w below 0.1 at 4 GHz, off residue under 15% of the unit} -80 -300 0 0 0.2 0.2 {}
-T {fixed cap_cmim 3.6u x 3.6u, about 20 fF: sets C0 so that band 3 sits near 2.5 GHz at mid control} 1400 -300 0 0 0.2 0.2 {}
+T {fixed cap_cmim 4.6u x 4.6u, about 32 fF: sets C0 so that band 3 sits near 2.5 GHz at mid control} 1400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -250 0 0 {name=p1 lab=out}
 C {ipin.sym} -300 -220 0 0 {name=p2 lab=b0}
 C {ipin.sym} -300 -190 0 0 {name=p3 lab=b1}
@@ -27,7 +27,7 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=C6 model=cap_cmim w=3.2e-6 l=3.2e
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1200 -150 0 0 {name=C7 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -60 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1400 -150 0 0 {name=C8 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -150 0 0 {name=C8 model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -180 0 0 {name=l1 lab=out}
 C {lab_pin.sym} 0 -120 0 0 {name=l2 lab=s1}
 C {lab_pin.sym} -40 -60 0 0 {name=l3 lab=b0}

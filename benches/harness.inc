@@ -1,0 +1,28 @@
+* SUPPLY
+vsupply vdd 0 {vdd + push}
+
+* ENABLE, rising at 2 ns from a CMOS driver
+ven enable 0 pwl(0 0 2n 0 2.1n {vdd + push})
+ren enable en 1k
+cen en 0 10f
+
+* FINE CONTROL, held at vtune below vdd behind the loop filter
+vfine fine 0 {vdd + push - vtune}
+rfine fine vctrl 2k
+cfine vctrl 0 10p
+
+* BAND BITS, driven by the deck on band0 to band2
+rband0 band0 b0 1k
+rband1 band1 b1 1k
+rband2 band2 b2 1k
+
+* DEVICE UNDER TEST
+xvco vdd en vctrl b0 b1 b2 clk_out div_out 0 pearl_vco
+
+* OUTPUT LOADS: clock distribution and the PLL's phase detector
+cclk clk_out 0 30f
+xclkp clk_in clk_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xclkn clk_in clk_out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+cdiv div_out 0 10f
+xdivp div_in div_out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xdivn div_in div_out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

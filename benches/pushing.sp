@@ -1,0 +1,28 @@
+PEARL supply pushing, band 3 at mid control, vdd 50 mV up and down
+
+.include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_ring.spice
+.include $ROOT/spice/pearl_replica.spice
+.include $ROOT/spice/pearl_div8.spice
+.include $ROOT/spice/pearl_vco.spice
+
+.param vtune = 0.8 push = 0
+vband0 band0 0 {vdd + push}
+vband1 band1 0 {vdd + push}
+vband2 band2 0 0
+.include $ROOT/benches/harness.inc
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach step 0.05 0 -0.05
+  alterparam push = $step
+  reset
+  tran 2p 70n 45n 5p
+  wrdata pushing_$step.txt v(clk_out)
+  destroy all
+end
+.endc
+.end

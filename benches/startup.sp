@@ -1,0 +1,23 @@
+PEARL start-up from enable, band 7 at the bottom of the fine range
+
+.include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_ring.spice
+.include $ROOT/spice/pearl_replica.spice
+.include $ROOT/spice/pearl_div8.spice
+.include $ROOT/spice/pearl_vco.spice
+
+.param vtune = 0.65 push = 0
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+vband2 band2 0 {vdd}
+.include $ROOT/benches/harness.inc
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p 100n 0 5p
+wrdata startup.txt v(en) v(xvco.kick) v(xvco.vbn) v(xvco.xring.o1p) v(xvco.xring.o1n) v(xvco.xring.o2p) v(xvco.xring.o2n) v(xvco.xring.o3p) v(xvco.xring.o3n)
+.endc
+.end

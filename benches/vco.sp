@@ -1,0 +1,23 @@
+PEARL whole IP from enable, band 3 at mid control
+
+.include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_ring.spice
+.include $ROOT/spice/pearl_replica.spice
+.include $ROOT/spice/pearl_div8.spice
+.include $ROOT/spice/pearl_vco.spice
+
+.param vtune = 0.8 push = 0
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+vband2 band2 0 0
+.include $ROOT/benches/harness.inc
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p 80n 0 5p
+wrdata vco.txt v(clk_out) v(div_out)
+.endc
+.end
