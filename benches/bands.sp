@@ -22,8 +22,8 @@ foreach point 0.65 0.8 0.95
   alterparam vtune = $point
   reset
   tran 2p 93n 40n 5p
-  let d3 = v(xvco.xring.o3p) - v(xvco.xring.o3n)
-  wrdata bands_$point.txt d3
+  let d3 = v(xvco.o3p) - v(xvco.o3n)
+  wrdata bands_$point d3
   destroy all
 end
 .endc

@@ -21,7 +21,7 @@ foreach step 0.05 0 -0.05
   alterparam push = $step
   reset
   tran 2p 70n 45n 5p
-  wrdata pushing_$step.txt v(clk_out)
+  wrdata pushing_$step v(clk_out)
   destroy all
 end
 .endc

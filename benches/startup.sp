@@ -18,6 +18,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p 100n 0 5p
-wrdata startup.txt v(en) v(xvco.kick) v(xvco.vbn) v(xvco.xring.o1p) v(xvco.xring.o1n) v(xvco.xring.o2p) v(xvco.xring.o2n) v(xvco.xring.o3p) v(xvco.xring.o3n)
+wrdata startup.txt v(en) v(xvco.kick) v(xvco.vbn) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n)
 .endc
 .end

@@ -7,8 +7,8 @@ measure() {
     file="$SIGNOFF_DIR/$1"
     start=$(awk "BEGIN { print (48 + 18 * $2) * 1e-9 }")
     stop=$(awk "BEGIN { print (63 + 18 * $2) * 1e-9 }")
-    $waves swing "$file" --from "$start" --to "$stop" --pair xvco.xring.o1p,xvco.xring.o1n \
-        --pair xvco.xring.o2p,xvco.xring.o2n --pair xvco.xring.o3p,xvco.xring.o3n
+    $waves swing "$file" --from "$start" --to "$stop" --pair xvco.o1p,xvco.o1n \
+        --pair xvco.o2p,xvco.o2n --pair xvco.o3p,xvco.o3n
     $waves duty "$file" --from "$start" --to "$stop" --signal clk_out --level "$half"
     $waves ratio "$file" --from "$start" --to "$stop" --fast clk_out --slow div_out --level "$half"
 }
@@ -17,6 +17,6 @@ for slot in 0 1 2 3 4 5 6 7; do
     measure swing_mid.txt $slot
 done
 for point in 0.65 0.95; do
-    measure "swing_$point.txt" 0
-    measure "swing_$point.txt" 1
+    measure "swing_$point" 0
+    measure "swing_$point" 1
 done

@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p 189n 45n 5p
-wrdata swing_mid.txt v(xvco.xring.o1p) v(xvco.xring.o1n) v(xvco.xring.o2p) v(xvco.xring.o2n) v(xvco.xring.o3p) v(xvco.xring.o3n) v(clk_out) v(div_out)
+wrdata swing_mid.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out)
 destroy all
 
 alterparam delay0 = 63n
@@ -35,7 +35,7 @@ foreach point 0.65 0.95
   alterparam vtune = $point
   reset
   tran 2p 81n 45n 5p
-  wrdata swing_$point.txt v(xvco.xring.o1p) v(xvco.xring.o1n) v(xvco.xring.o2p) v(xvco.xring.o2n) v(xvco.xring.o3p) v(xvco.xring.o3n) v(clk_out) v(div_out)
+  wrdata swing_$point v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out)
   destroy all
 end
 .endc
