@@ -9,6 +9,7 @@ CONFIG  := signoff/pearl.toml
 CORNER  ?= tt
 
 .PHONY: all netlists sim test signoff clean
+.DELETE_ON_ERROR:
 
 all: netlists
 

@@ -13,7 +13,7 @@ vband1 band1 0 pulse(0 {vdd} 57n 50p 50p 11.95n 24n)
 vband2 band2 0 pulse(0 {vdd} 69n 50p 50p 23.95n 48n)
 .include $ROOT/benches/harness.inc
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
@@ -21,7 +21,7 @@ set wr_vecnames
 foreach point 0.65 0.8 0.95
   alterparam vtune = $point
   reset
-  tran 2p 93n 40n 5p
+  tran 10p 93n 40n 10p
   let d3 = v(xvco.o3p) - v(xvco.o3n)
   wrdata bands_$point d3
   destroy all

@@ -12,12 +12,12 @@ vband1 band1 0 0
 vband2 band2 0 0
 .include $ROOT/benches/harness.inc
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 70n 45n 5p
+tran 10p 70n 45n 10p
 wrdata power.txt v(vdd) i(vsupply) v(clk_out)
 .endc
 .end

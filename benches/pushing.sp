@@ -12,7 +12,7 @@ vband1 band1 0 {vdd + push}
 vband2 band2 0 0
 .include $ROOT/benches/harness.inc
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
@@ -20,7 +20,7 @@ set wr_vecnames
 foreach step 0.05 0 -0.05
   alterparam push = $step
   reset
-  tran 2p 70n 45n 5p
+  tran 10p 70n 45n 10p
   wrdata pushing_$step v(clk_out)
   destroy all
 end

@@ -12,12 +12,12 @@ vband1 band1 0 {vdd}
 vband2 band2 0 {vdd}
 .include $ROOT/benches/harness.inc
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 100n 0 5p
+tran 10p 100n 0 10p
 wrdata startup.txt v(en) v(xvco.kick) v(xvco.vbn) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n)
 .endc
 .end

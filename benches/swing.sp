@@ -16,12 +16,12 @@ vband1 band1 0 pulse(0 {vdd} {delay1} 50p 50p {width1} {2 * width1 + 100p})
 vband2 band2 0 pulse(0 {vdd} {delay2} 50p 50p {width2} {2 * width2 + 100p})
 .include $ROOT/benches/harness.inc
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 189n 45n 5p
+tran 10p 189n 45n 10p
 wrdata swing_mid.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out)
 destroy all
 
@@ -34,7 +34,7 @@ alterparam width2 = 200n
 foreach point 0.65 0.95
   alterparam vtune = $point
   reset
-  tran 2p 81n 45n 5p
+  tran 10p 81n 45n 10p
   wrdata swing_$point v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out)
   destroy all
 end

@@ -12,12 +12,12 @@ vband1 band1 0 {vdd}
 vband2 band2 0 0
 .include $ROOT/benches/harness.inc
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 80n 0 5p
+tran 10p 80n 0 10p
 wrdata vco.txt v(clk_out) v(div_out)
 .endc
 .end

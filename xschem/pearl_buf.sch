@@ -4,63 +4,72 @@ K {}
 V {}
 S {}
 E {}
+T {typed out by tools/output_cells.py} -200 -260 0 0 0.2 0.2 {}
 T {minimum: static control} -40 -355 0 0 0.2 0.2 {}
 T {minimum: static control} -40 -205 0 0 0.2 0.2 {}
-T {r} 260 -355 0 0 0.2 0.2 {}
-T {r} 260 -205 0 0 0.2 0.2 {}
-T {r} 560 -355 0 0 0.2 0.2 {}
-T {r} 560 -205 0 0 0.2 0.2 {}
-T {r} 860 -355 0 0 0.2 0.2 {}
-T {r} 860 -205 0 0 0.2 0.2 {}
-T {r} 260 -55 0 0 0.2 0.2 {}
-T {r} 260 95 0 0 0.2 0.2 {}
-T {r} 560 -55 0 0 0.2 0.2 {}
-T {r} 560 95 0 0 0.2 0.2 {}
-T {r} 860 -55 0 0 0.2 0.2 {}
-T {r} 860 95 0 0 0.2 0.2 {}
-T {r} 1160 -355 0 0 0.2 0.2 {}
-T {r} 1160 -205 0 0 0.2 0.2 {}
-T {r} 1460 -355 0 0 0.2 0.2 {}
-T {r} 1460 -205 0 0 0.2 0.2 {}
-T {r} 1760 -355 0 0 0.2 0.2 {}
-T {r} 1760 -205 0 0 0.2 0.2 {}
-T {r} 1160 -55 0 0 0.2 0.2 {}
-T {r} 1160 95 0 0 0.2 0.2 {}
-T {r} 1460 -55 0 0 0.2 0.2 {}
-T {r} 1460 95 0 0 0.2 0.2 {}
-T {r} 1760 -55 0 0 0.2 0.2 {}
-T {r} 1760 95 0 0 0.2 0.2 {}
-T {r} 2060 -355 0 0 0.2 0.2 {}
-T {r} 2060 -205 0 0 0.2 0.2 {}
-T {r} 2060 -55 0 0 0.2 0.2 {}
-T {r} 2060 145 0 0 0.2 0.2 {}
-T {about 75 fF: coupling ratio near 0.9} 2360 -355 0 0 0.2 0.2 {}
+T {55 fF: 0.8 of the swing reaches the gate} 260 -355 0 0 0.2 0.2 {}
+T {55 fF: the PMOS adds its gm} 260 -205 0 0 0.2 0.2 {}
+T {three times the vbp diode: about 0.2 mA class-A} 560 -355 0 0 0.2 0.2 {}
+T {L 0.2: lower threshold, gain at ss_cold} 560 -205 0 0 0.2 0.2 {}
+T {about 32 kOhm: self-bias, corner far below 1.5 GHz} 860 -355 0 0 0.2 0.2 {}
+T {about 32 kOhm: vbp to the PMOS gate} 860 -205 0 0 0.2 0.2 {}
+T {55 fF: 0.8 of the swing reaches the gate} 260 -55 0 0 0.2 0.2 {}
+T {55 fF: the PMOS adds its gm} 260 95 0 0 0.2 0.2 {}
+T {three times the vbp diode: about 0.2 mA class-A} 560 -55 0 0 0.2 0.2 {}
+T {L 0.2: lower threshold, gain at ss_cold} 560 95 0 0 0.2 0.2 {}
+T {about 32 kOhm: self-bias, corner far below 1.5 GHz} 860 -55 0 0 0.2 0.2 {}
+T {about 32 kOhm: vbp to the PMOS gate} 860 95 0 0 0.2 0.2 {}
+T {55 fF: 0.8 of the swing reaches the gate} 1160 -355 0 0 0.2 0.2 {}
+T {55 fF: the PMOS adds its gm} 1160 -205 0 0 0.2 0.2 {}
+T {three times the vbp diode: about 0.2 mA class-A} 1460 -355 0 0 0.2 0.2 {}
+T {L 0.2: lower threshold, gain at ss_cold} 1460 -205 0 0 0.2 0.2 {}
+T {about 32 kOhm: self-bias, corner far below 1.5 GHz} 1760 -355 0 0 0.2 0.2 {}
+T {about 32 kOhm: vbp to the PMOS gate} 1760 -205 0 0 0.2 0.2 {}
+T {55 fF: 0.8 of the swing reaches the gate} 1160 -55 0 0 0.2 0.2 {}
+T {55 fF: the PMOS adds its gm} 1160 95 0 0 0.2 0.2 {}
+T {three times the vbp diode: about 0.2 mA class-A} 1460 -55 0 0 0.2 0.2 {}
+T {L 0.2: lower threshold, gain at ss_cold} 1460 95 0 0 0.2 0.2 {}
+T {about 32 kOhm: self-bias, corner far below 1.5 GHz} 1760 -55 0 0 0.2 0.2 {}
+T {about 32 kOhm: vbp to the PMOS gate} 1760 95 0 0 0.2 0.2 {}
+T {diode: vbp for every preamplifier PMOS} 2060 -355 0 0 0.2 0.2 {}
+T {about 10 kOhm: 65 uA reference at tt} 2060 -205 0 0 0.2 0.2 {}
+T {cuts the reference with en low} 2060 -55 0 0 0.2 0.2 {}
+T {pulls vbp to vdd with en low} 2060 145 0 0 0.2 0.2 {}
+T {55 fF: near full swing at the gate} 2360 -355 0 0 0.2 0.2 {}
 T {1.5 times the NMOS: trip at vdd/2 at every corner} 2660 -355 0 0 0.2 0.2 {}
-T {self-biased: gain at 5 GHz} 2660 -205 0 0 0.2 0.2 {}
-T {about 32 kOhm: bias corner far below 1.5 GHz} 2960 -355 0 0 0.2 0.2 {}
-T {about 75 fF: coupling ratio near 0.9} 2360 -55 0 0 0.2 0.2 {}
+T {self-biased through its own rppd} 2660 -205 0 0 0.2 0.2 {}
+T {about 32 kOhm: holds the gate at the trip point} 2960 -355 0 0 0.2 0.2 {}
+T {55 fF: near full swing at the gate} 2360 -55 0 0 0.2 0.2 {}
 T {1.5 times the NMOS: trip at vdd/2 at every corner} 2660 -55 0 0 0.2 0.2 {}
-T {self-biased: gain at 5 GHz} 2660 95 0 0 0.2 0.2 {}
-T {about 32 kOhm: bias corner far below 1.5 GHz} 2960 -55 0 0 0.2 0.2 {}
+T {self-biased through its own rppd} 2660 95 0 0 0.2 0.2 {}
+T {about 32 kOhm: holds the gate at the trip point} 2960 -55 0 0 0.2 0.2 {}
 T {shared header: off with en low} 3260 -355 0 0 0.2 0.2 {}
 T {shared footer: off with en low} 3260 -205 0 0 0.2 0.2 {}
-T {parks the input high with en low} 3560 -355 0 0 0.2 0.2 {}
+T {holds this phase high with en low} 3560 -355 0 0 0.2 0.2 {}
 T {off: matches the other phase} 3560 -205 0 0 0.2 0.2 {}
-T {parks the input low with en low} 3560 -55 0 0 0.2 0.2 {}
+T {holds this phase low with en low} 3560 -55 0 0 0.2 0.2 {}
 T {off: matches the other phase} 3560 95 0 0 0.2 0.2 {}
-T {weak: below latching} 3860 -355 0 0 0.2 0.2 {}
-T {weak: below latching} 3860 -205 0 0 0.2 0.2 {}
-T {weak: below latching} 3860 -55 0 0 0.2 0.2 {}
-T {weak: below latching} 3860 95 0 0 0.2 0.2 {}
+T {weak: cannot latch at small swing} 3860 -355 0 0 0.2 0.2 {}
+T {weak: cannot latch at small swing} 3860 -205 0 0 0.2 0.2 {}
+T {weak: cannot latch at small swing} 3860 -55 0 0 0.2 0.2 {}
+T {weak: cannot latch at small swing} 3860 95 0 0 0.2 0.2 {}
 T {1.5 times the NMOS: trip at vdd/2} 4160 -355 0 0 0.2 0.2 {}
-T {gain} 4160 -205 0 0 0.2 0.2 {}
+T {restores full swing} 4160 -205 0 0 0.2 0.2 {}
 T {1.5 times the NMOS: trip at vdd/2} 4160 -55 0 0 0.2 0.2 {}
-T {gain} 4160 95 0 0 0.2 0.2 {}
-T {1.5 times the NMOS: trip at vdd/2} 4460 -355 0 0 0.2 0.2 {}
-T {drives the divider and 20 fF} 4460 -205 0 0 0.2 0.2 {}
-T {copy of the clk_out driver} 4460 -55 0 0 0.2 0.2 {}
-T {copy of the clk_out driver} 4460 95 0 0 0.2 0.2 {}
-T {about 30 fF: the divider and external load on clk_out} 4760 -55 0 0 0.2 0.2 {}
+T {restores full swing} 4160 95 0 0 0.2 0.2 {}
+T {twice the NMOS: evens the clk_out edges} 4460 -355 0 0 0.2 0.2 {}
+T {pre-driver} 4460 -205 0 0 0.2 0.2 {}
+T {twice the NMOS: evens the clk_out edges} 4460 -55 0 0 0.2 0.2 {}
+T {pre-driver} 4460 95 0 0 0.2 0.2 {}
+T {a third of the pre-driver: holds the phases in antiphase} 4760 -355 0 0 0.2 0.2 {}
+T {a third of the pre-driver: holds the phases in antiphase} 4760 -205 0 0 0.2 0.2 {}
+T {a third of the pre-driver: holds the phases in antiphase} 4760 -55 0 0 0.2 0.2 {}
+T {a third of the pre-driver: holds the phases in antiphase} 4760 95 0 0 0.2 0.2 {}
+T {1.5 times the NMOS: trip at vdd/2} 5060 -355 0 0 0.2 0.2 {}
+T {drives the divider and 20 fF} 5060 -205 0 0 0.2 0.2 {}
+T {copy of the clk_out driver} 5060 -55 0 0 0.2 0.2 {}
+T {copy of the clk_out driver} 5060 95 0 0 0.2 0.2 {}
+T {30 fF: the divider input and 20 fF on clk_out} 5360 -55 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -160 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -200 -130 0 0 {name=p2 lab=inp}
 C {ipin.sym} -200 -100 0 0 {name=p3 lab=inn}
@@ -183,15 +192,15 @@ C {lab_pin.sym} 2120 70 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 2080 100 0 0 {name=l84 lab=en}
 C {lab_pin.sym} 2120 130 0 0 {name=l85 lab=vbp}
 C {lab_pin.sym} 2120 100 0 0 {name=l86 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2400 -400 0 0 {name=C9 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 -400 0 0 {name=C9 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -430 0 0 {name=l87 lab=xa2}
 C {lab_pin.sym} 2400 -370 0 0 {name=l88 lab=ga}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -400 0 0 {name=M14 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -400 0 0 {name=M14 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -430 0 0 {name=l89 lab=sp}
 C {lab_pin.sym} 2680 -400 0 0 {name=l90 lab=ga}
 C {lab_pin.sym} 2720 -370 0 0 {name=l91 lab=oa}
 C {lab_pin.sym} 2720 -400 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -250 0 0 {name=M15 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -250 0 0 {name=M15 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -280 0 0 {name=l93 lab=oa}
 C {lab_pin.sym} 2680 -250 0 0 {name=l94 lab=ga}
 C {lab_pin.sym} 2720 -220 0 0 {name=l95 lab=sn}
@@ -199,15 +208,15 @@ C {lab_pin.sym} 2720 -250 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/rppd.sym} 3000 -400 0 0 {name=R10 w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -430 0 0 {name=l97 lab=oa}
 C {lab_pin.sym} 3000 -370 0 0 {name=l98 lab=ga}
-C {sg13g2_pr/cap_cmim.sym} 2400 -100 0 0 {name=C10 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 -100 0 0 {name=C10 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -130 0 0 {name=l99 lab=xb2}
 C {lab_pin.sym} 2400 -70 0 0 {name=l100 lab=gb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -100 0 0 {name=M16 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -100 0 0 {name=M16 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -130 0 0 {name=l101 lab=sp}
 C {lab_pin.sym} 2680 -100 0 0 {name=l102 lab=gb}
 C {lab_pin.sym} 2720 -70 0 0 {name=l103 lab=ob}
 C {lab_pin.sym} 2720 -100 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 50 0 0 {name=M17 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 50 0 0 {name=M17 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 20 0 0 {name=l105 lab=ob}
 C {lab_pin.sym} 2680 50 0 0 {name=l106 lab=gb}
 C {lab_pin.sym} 2720 80 0 0 {name=l107 lab=sn}
@@ -225,25 +234,25 @@ C {lab_pin.sym} 3320 -280 0 0 {name=l115 lab=sn}
 C {lab_pin.sym} 3280 -250 0 0 {name=l116 lab=en}
 C {lab_pin.sym} 3320 -220 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 3320 -250 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -400 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -400 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -430 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 3580 -400 0 0 {name=l120 lab=en}
-C {lab_pin.sym} 3620 -370 0 0 {name=l121 lab=gb}
+C {lab_pin.sym} 3620 -370 0 0 {name=l121 lab=oa}
 C {lab_pin.sym} 3620 -400 0 0 {name=l122 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -250 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 -280 0 0 {name=l123 lab=gb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -250 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -280 0 0 {name=l123 lab=oa}
 C {lab_pin.sym} 3580 -250 0 0 {name=l124 lab=vss}
 C {lab_pin.sym} 3620 -220 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 3620 -250 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -100 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 -130 0 0 {name=l127 lab=ga}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -100 0 0 {name=M22 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -130 0 0 {name=l127 lab=ob}
 C {lab_pin.sym} 3580 -100 0 0 {name=l128 lab=enb}
 C {lab_pin.sym} 3620 -70 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 3620 -100 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 50 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 50 0 0 {name=M23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 20 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 3580 50 0 0 {name=l132 lab=vdd}
-C {lab_pin.sym} 3620 80 0 0 {name=l133 lab=ga}
+C {lab_pin.sym} 3620 80 0 0 {name=l133 lab=ob}
 C {lab_pin.sym} 3620 50 0 0 {name=l134 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -400 0 0 {name=M24 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 -430 0 0 {name=l135 lab=vdd}
@@ -285,26 +294,66 @@ C {lab_pin.sym} 4220 20 0 0 {name=l163 lab=b2}
 C {lab_pin.sym} 4180 50 0 0 {name=l164 lab=ob}
 C {lab_pin.sym} 4220 80 0 0 {name=l165 lab=vss}
 C {lab_pin.sym} 4220 50 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -400 0 0 {name=M32 l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -400 0 0 {name=M32 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 -430 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 4480 -400 0 0 {name=l168 lab=a2}
-C {lab_pin.sym} 4520 -370 0 0 {name=l169 lab=clk_out}
+C {lab_pin.sym} 4520 -370 0 0 {name=l169 lab=a3}
 C {lab_pin.sym} 4520 -400 0 0 {name=l170 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -250 0 0 {name=M33 l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 -280 0 0 {name=l171 lab=clk_out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -250 0 0 {name=M33 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -280 0 0 {name=l171 lab=a3}
 C {lab_pin.sym} 4480 -250 0 0 {name=l172 lab=a2}
 C {lab_pin.sym} 4520 -220 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 4520 -250 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -100 0 0 {name=M34 l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -100 0 0 {name=M34 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 -130 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} 4480 -100 0 0 {name=l176 lab=b2}
-C {lab_pin.sym} 4520 -70 0 0 {name=l177 lab=dummy}
+C {lab_pin.sym} 4520 -70 0 0 {name=l177 lab=b3}
 C {lab_pin.sym} 4520 -100 0 0 {name=l178 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 50 0 0 {name=M35 l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 20 0 0 {name=l179 lab=dummy}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 50 0 0 {name=M35 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 20 0 0 {name=l179 lab=b3}
 C {lab_pin.sym} 4480 50 0 0 {name=l180 lab=b2}
 C {lab_pin.sym} 4520 80 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 4520 50 0 0 {name=l182 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4800 -100 0 0 {name=C11 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4800 -130 0 0 {name=l183 lab=dummy}
-C {lab_pin.sym} 4800 -70 0 0 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -400 0 0 {name=M36 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -430 0 0 {name=l183 lab=vdd}
+C {lab_pin.sym} 4780 -400 0 0 {name=l184 lab=a3}
+C {lab_pin.sym} 4820 -370 0 0 {name=l185 lab=b3}
+C {lab_pin.sym} 4820 -400 0 0 {name=l186 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -250 0 0 {name=M37 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -280 0 0 {name=l187 lab=b3}
+C {lab_pin.sym} 4780 -250 0 0 {name=l188 lab=a3}
+C {lab_pin.sym} 4820 -220 0 0 {name=l189 lab=vss}
+C {lab_pin.sym} 4820 -250 0 0 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -100 0 0 {name=M38 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -130 0 0 {name=l191 lab=vdd}
+C {lab_pin.sym} 4780 -100 0 0 {name=l192 lab=b3}
+C {lab_pin.sym} 4820 -70 0 0 {name=l193 lab=a3}
+C {lab_pin.sym} 4820 -100 0 0 {name=l194 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 50 0 0 {name=M39 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 20 0 0 {name=l195 lab=a3}
+C {lab_pin.sym} 4780 50 0 0 {name=l196 lab=b3}
+C {lab_pin.sym} 4820 80 0 0 {name=l197 lab=vss}
+C {lab_pin.sym} 4820 50 0 0 {name=l198 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -400 0 0 {name=M40 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5120 -430 0 0 {name=l199 lab=vdd}
+C {lab_pin.sym} 5080 -400 0 0 {name=l200 lab=a3}
+C {lab_pin.sym} 5120 -370 0 0 {name=l201 lab=clk_out}
+C {lab_pin.sym} 5120 -400 0 0 {name=l202 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -250 0 0 {name=M41 l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 -280 0 0 {name=l203 lab=clk_out}
+C {lab_pin.sym} 5080 -250 0 0 {name=l204 lab=a3}
+C {lab_pin.sym} 5120 -220 0 0 {name=l205 lab=vss}
+C {lab_pin.sym} 5120 -250 0 0 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -100 0 0 {name=M42 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5120 -130 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 5080 -100 0 0 {name=l208 lab=b3}
+C {lab_pin.sym} 5120 -70 0 0 {name=l209 lab=dummy}
+C {lab_pin.sym} 5120 -100 0 0 {name=l210 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 50 0 0 {name=M43 l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5120 20 0 0 {name=l211 lab=dummy}
+C {lab_pin.sym} 5080 50 0 0 {name=l212 lab=b3}
+C {lab_pin.sym} 5120 80 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 5120 50 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 5400 -100 0 0 {name=C11 model=cap_cmim w=4.45e-6 l=4.45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5400 -130 0 0 {name=l215 lab=dummy}
+C {lab_pin.sym} 5400 -70 0 0 {name=l216 lab=vss}

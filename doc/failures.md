@@ -1,0 +1,54 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix. Runs named "sizing runs" were hand ngspice runs of the
+ring with an ideal regulation loop in place of the amplifier, made while sizing and not kept.
+
+## Fine range of 1.10 with a small load PMOS
+- Seen: sizing runs, band 3 at typical, 2.68 to 2.96 GHz over vtune 0.50 to 0.95 V with a 3u/0.3u PMOS beside
+  the 850 ohm rppd.
+- Cause: the PMOS carried about 0.13 of the rppd conductance at the top of the window, against the 0.35 budgeted.
+- Fix: the load PMOS is 10u/0.3u with 4 fingers, and the replica's PMOS 5u/0.3u with 2. The fine range is now
+  1.23 to 1.36 over corners in the sizing runs.
+
+## Replica PMOS left at its old size
+- Seen: start-up runs of the bias loop with the ring, vtune 0.95 V, peak differential swing of 0.12 to 0.24 V.
+- Cause: the ring load PMOS had grown to 10u while the replica still held a 1.5u PMOS, so the replica asked for
+  far less current than the ring needed at the top of the window.
+- Fix: the replica PMOS is half the ring load PMOS (5u, 2 fingers).
+
+## At-speed swing well below the DC swing
+- Seen: sizing runs, peak differential swing 0.46 to 0.56 of the DC swing Vsw, not the 0.65 budgeted. With
+  Vsw = 0.5 vdd the peak came out near 0.27 V at ss_cold, below the specification's 300 mV.
+- Cause: the three-stage ring runs near the bandwidth of its own stage, so a stage never settles towards Vsw.
+- Fix: Vsw is 2/3 of vdd. The reference divider gives vref = 2/3 vdd for the midpoint of vdd and vrep.
+  The sizing runs gave 0.33 V at ss_cold and 0.46 V at ff_cold in the extreme bands.
+
+## Mid control low in the fine range
+- Seen: sizing runs, band 3, p_mid of 20 to 28% over corners with the window at vtune 0.50 to 0.95 V.
+- Cause: at small overdrive the load PMOS saturates over most of the swing, so its conductance grows with the
+  square of the overdrive and the tuning curve is convex.
+- Fix: the window is vtune 0.65 to 0.95 V, mid control 0.80 V. The sizing runs gave p_mid of 34 to 39% at
+  every corner, and the bands bench gives 36 to 37% at typical.
+
+## Band 3 above 2.7 GHz
+- Seen: sizing runs, band 3 at mid control at 2.70 to 2.92 GHz at typical.
+- Cause: the node capacitance came out lower than the 130 fF budget plus bank.
+- Fix: a fixed 32 fF cap_cmim in each bank sets C0. The whole IP now runs at 2.51 GHz (vco bench, typical).
+
+## Start-up measured on the kick's latched state
+- Seen: a synthetic case in the measurement tests, where the ring stays latched with a large difference after
+  the kick and starts late.
+- Cause: the start-up measurement took the first peak above 90% of the settled swing, which the latched
+  difference already met.
+- Fix: only half cycles that start with a zero crossing after kick falls count, and t_full is the second
+  qualifying peak after the last miss of any stage.
+
+## Loop with a switch at the bottom of the reference divider
+- Seen: start-up runs of the bias loop, vbn driven the wrong way for several nanoseconds after enable.
+- Cause: vref jumped to vdd at enable while vsense was still low.
+- Fix: the switch is a PMOS at the top, so vref rises from 0 at enable.
+
+## Plain resistor current reference
+- Seen: loop bench, unity-gain frequency of only 28 MHz at ss_hot.
+- Cause: the amplifier's bias current fell with temperature and the slow corner.
+- Fix: a beta multiplier gives 17 uA within 5% at every corner.
