@@ -22,8 +22,8 @@ not kept.
        reading the PMOS below saturation the swing also grew with vtune, wider than 300 to 500 mV allows.
      - Blocks swing at every corner
      - Full-current replica at half scale regulating the low level, long tails, amplifier on the midpoint of
-       vdd and vrep. The measured ratio of peak to DC swing was 0.46 to 0.56, not 0.65, so Vsw is 2/3 of vdd
-       and vref 2/3 of vdd (see the failure notes).
+       vdd and vrep. The measured ratio of peak to DC swing was 0.46 to 0.56, not 0.65, so Vsw is 22/31 of vdd
+       and vref 20/31 of vdd (see the design failures).
      - swing bench, rows swing, duty and divider, every corner, six seeds, both window ends. See the README
        for the full run's figures.
    * - R2

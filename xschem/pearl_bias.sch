@@ -12,7 +12,7 @@ T {minimum switches: no current flows in them} 1060 -190 0 0 0.2 0.2 {}
 T {0.5u/8u pull-up against a 10u/1u copy of the reference diode: start is high only while the reference is off} 1360 -190 0 0 0.2 0.2 {}
 T {1u/0.13u start device, stacked on en so that nothing flows while disabled} 1660 20 0 0 0.2 0.2 {}
 T {20u/0.13u, 4 fingers: about 2 mV drop, 0.2% of vref} 2060 -690 0 0 0.2 0.2 {}
-T {31 units of rppd 0.5u x 4u, 68 kohm: 11 above vref, 20 below, so Vsw is 22/31 of vdd} 2040 -560 0 0 0.2 0.2 {}
+T {31 units of rppd 2u x 16u, 65 kohm, wide for matching: 11 above vref, 20 below, so Vsw is 22/31 of vdd} 2040 -560 0 0 0.2 0.2 {}
 T {8 units of rppd 0.5u x 48u, 100 kohm a side: 0.8% of the replica current} 2340 -560 0 0 0.2 0.2 {}
 T {cap_cmim 4u x 4u, 24 fF: partly cancels the lag of the input and string capacitance on vsense} 2540 -60 0 0 0.2 0.2 {}
 T {1u/0.13u: holds the tails off while disabled} 2840 -490 0 0 0.2 0.2 {}
@@ -116,97 +116,97 @@ C {lab_pin.sym} 2000 -600 0 0 {name=l67 lab=enb}
 C {lab_pin.sym} 2040 -630 0 0 {name=l68 lab=vdd}
 C {lab_pin.sym} 2040 -600 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 2040 -570 0 0 {name=l70 lab=reftop}
-C {sg13g2_pr/rppd.sym} 2000 -460 0 0 {name=R100 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 -460 0 0 {name=R100 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -490 0 0 {name=ld0 lab=reftop}
 C {lab_pin.sym} 2000 -430 0 0 {name=ld1 lab=ref1}
-C {sg13g2_pr/rppd.sym} 2000 -360 0 0 {name=R101 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 -360 0 0 {name=R101 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -390 0 0 {name=ld2 lab=ref1}
 C {lab_pin.sym} 2000 -330 0 0 {name=ld3 lab=ref2}
-C {sg13g2_pr/rppd.sym} 2000 -260 0 0 {name=R102 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 -260 0 0 {name=R102 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -290 0 0 {name=ld4 lab=ref2}
 C {lab_pin.sym} 2000 -230 0 0 {name=ld5 lab=ref3}
-C {sg13g2_pr/rppd.sym} 2000 -160 0 0 {name=R103 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 -160 0 0 {name=R103 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -190 0 0 {name=ld6 lab=ref3}
 C {lab_pin.sym} 2000 -130 0 0 {name=ld7 lab=ref4}
-C {sg13g2_pr/rppd.sym} 2000 -60 0 0 {name=R104 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 -60 0 0 {name=R104 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -90 0 0 {name=ld8 lab=ref4}
 C {lab_pin.sym} 2000 -30 0 0 {name=ld9 lab=ref5}
-C {sg13g2_pr/rppd.sym} 2000 40 0 0 {name=R105 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 40 0 0 {name=R105 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 10 0 0 {name=ld10 lab=ref5}
 C {lab_pin.sym} 2000 70 0 0 {name=ld11 lab=ref6}
-C {sg13g2_pr/rppd.sym} 2000 140 0 0 {name=R106 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 140 0 0 {name=R106 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 110 0 0 {name=ld12 lab=ref6}
 C {lab_pin.sym} 2000 170 0 0 {name=ld13 lab=ref7}
-C {sg13g2_pr/rppd.sym} 2000 240 0 0 {name=R107 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 240 0 0 {name=R107 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 210 0 0 {name=ld14 lab=ref7}
 C {lab_pin.sym} 2000 270 0 0 {name=ld15 lab=ref8}
-C {sg13g2_pr/rppd.sym} 2000 340 0 0 {name=R108 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 340 0 0 {name=R108 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 310 0 0 {name=ld16 lab=ref8}
 C {lab_pin.sym} 2000 370 0 0 {name=ld17 lab=ref9}
-C {sg13g2_pr/rppd.sym} 2000 440 0 0 {name=R109 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 440 0 0 {name=R109 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 410 0 0 {name=ld18 lab=ref9}
 C {lab_pin.sym} 2000 470 0 0 {name=ld19 lab=ref10}
-C {sg13g2_pr/rppd.sym} 2000 540 0 0 {name=R110 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 540 0 0 {name=R110 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 510 0 0 {name=ld20 lab=ref10}
 C {lab_pin.sym} 2000 570 0 0 {name=ld21 lab=vref}
-C {sg13g2_pr/rppd.sym} 2000 640 0 0 {name=R111 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 640 0 0 {name=R111 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 610 0 0 {name=ld22 lab=vref}
 C {lab_pin.sym} 2000 670 0 0 {name=ld23 lab=ref11}
-C {sg13g2_pr/rppd.sym} 2000 740 0 0 {name=R112 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 740 0 0 {name=R112 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 710 0 0 {name=ld24 lab=ref11}
 C {lab_pin.sym} 2000 770 0 0 {name=ld25 lab=ref12}
-C {sg13g2_pr/rppd.sym} 2000 840 0 0 {name=R113 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 840 0 0 {name=R113 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 810 0 0 {name=ld26 lab=ref12}
 C {lab_pin.sym} 2000 870 0 0 {name=ld27 lab=ref13}
-C {sg13g2_pr/rppd.sym} 2000 940 0 0 {name=R114 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 940 0 0 {name=R114 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 910 0 0 {name=ld28 lab=ref13}
 C {lab_pin.sym} 2000 970 0 0 {name=ld29 lab=ref14}
-C {sg13g2_pr/rppd.sym} 2000 1040 0 0 {name=R115 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 1040 0 0 {name=R115 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1010 0 0 {name=ld30 lab=ref14}
 C {lab_pin.sym} 2000 1070 0 0 {name=ld31 lab=ref15}
-C {sg13g2_pr/rppd.sym} 2100 -460 0 0 {name=R116 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -460 0 0 {name=R116 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -490 0 0 {name=ld32 lab=ref15}
 C {lab_pin.sym} 2100 -430 0 0 {name=ld33 lab=ref16}
-C {sg13g2_pr/rppd.sym} 2100 -360 0 0 {name=R117 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -360 0 0 {name=R117 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -390 0 0 {name=ld34 lab=ref16}
 C {lab_pin.sym} 2100 -330 0 0 {name=ld35 lab=ref17}
-C {sg13g2_pr/rppd.sym} 2100 -260 0 0 {name=R118 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -260 0 0 {name=R118 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -290 0 0 {name=ld36 lab=ref17}
 C {lab_pin.sym} 2100 -230 0 0 {name=ld37 lab=ref18}
-C {sg13g2_pr/rppd.sym} 2100 -160 0 0 {name=R119 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -160 0 0 {name=R119 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -190 0 0 {name=ld38 lab=ref18}
 C {lab_pin.sym} 2100 -130 0 0 {name=ld39 lab=ref19}
-C {sg13g2_pr/rppd.sym} 2100 -60 0 0 {name=R120 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -60 0 0 {name=R120 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -90 0 0 {name=ld40 lab=ref19}
 C {lab_pin.sym} 2100 -30 0 0 {name=ld41 lab=ref20}
-C {sg13g2_pr/rppd.sym} 2100 40 0 0 {name=R121 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 40 0 0 {name=R121 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 10 0 0 {name=ld42 lab=ref20}
 C {lab_pin.sym} 2100 70 0 0 {name=ld43 lab=ref21}
-C {sg13g2_pr/rppd.sym} 2100 140 0 0 {name=R122 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 140 0 0 {name=R122 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 110 0 0 {name=ld44 lab=ref21}
 C {lab_pin.sym} 2100 170 0 0 {name=ld45 lab=ref22}
-C {sg13g2_pr/rppd.sym} 2100 240 0 0 {name=R123 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 240 0 0 {name=R123 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 210 0 0 {name=ld46 lab=ref22}
 C {lab_pin.sym} 2100 270 0 0 {name=ld47 lab=ref23}
-C {sg13g2_pr/rppd.sym} 2100 340 0 0 {name=R124 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 340 0 0 {name=R124 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 310 0 0 {name=ld48 lab=ref23}
 C {lab_pin.sym} 2100 370 0 0 {name=ld49 lab=ref24}
-C {sg13g2_pr/rppd.sym} 2100 440 0 0 {name=R125 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 440 0 0 {name=R125 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 410 0 0 {name=ld50 lab=ref24}
 C {lab_pin.sym} 2100 470 0 0 {name=ld51 lab=ref25}
-C {sg13g2_pr/rppd.sym} 2100 540 0 0 {name=R126 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 540 0 0 {name=R126 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 510 0 0 {name=ld52 lab=ref25}
 C {lab_pin.sym} 2100 570 0 0 {name=ld53 lab=ref26}
-C {sg13g2_pr/rppd.sym} 2100 640 0 0 {name=R127 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 640 0 0 {name=R127 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 610 0 0 {name=ld54 lab=ref26}
 C {lab_pin.sym} 2100 670 0 0 {name=ld55 lab=ref27}
-C {sg13g2_pr/rppd.sym} 2100 740 0 0 {name=R128 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 740 0 0 {name=R128 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 710 0 0 {name=ld56 lab=ref27}
 C {lab_pin.sym} 2100 770 0 0 {name=ld57 lab=ref28}
-C {sg13g2_pr/rppd.sym} 2100 840 0 0 {name=R129 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 840 0 0 {name=R129 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 810 0 0 {name=ld58 lab=ref28}
 C {lab_pin.sym} 2100 870 0 0 {name=ld59 lab=ref29}
-C {sg13g2_pr/rppd.sym} 2100 940 0 0 {name=R130 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 940 0 0 {name=R130 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 910 0 0 {name=ld60 lab=ref29}
 C {lab_pin.sym} 2100 970 0 0 {name=ld61 lab=vss}
 C {sg13g2_pr/rppd.sym} 2300 -460 0 0 {name=R12 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -3,7 +3,7 @@
 PEARL is a three-stage differential ring VCO for 2.5 GHz on IHP SG13G2. Each stage is an NMOS pair with a long
 NMOS tail and two loads, and each load is an rppd resistor in parallel with a PMOS in triode whose gate is the
 fine control vctrl. A replica-bias loop sets the tail current so that the low level of the swing sits at
-vdd − Vsw with Vsw = 0.7·vdd, whatever the load conductance. A 3-bit binary MIM bank on every ring node sets
+vdd − Vsw with Vsw = 22/31 of vdd (0.71·vdd), whatever the load conductance. A 3-bit binary MIM bank on every ring node sets
 the coarse band, a CML-to-CMOS buffer drives clk_out, and a TSPC divide-by-8 drives div_out.
 
 All figures below come from the schematic with estimated wire loads (15 fF on every ring node). The run that
@@ -17,7 +17,7 @@ techniques", IEEE Journal of Solid-State Circuits, November 1996. We changed it 
 - The symmetric load is replaced by rppd in parallel with a triode PMOS. Most of the load is a linear resistor,
   so the fine range stays near 1.3 and the coarse bands cover process and temperature.
 - The swing is set by a share of the supply rather than by the control voltage. The amplifier compares the
-  midpoint of vdd and the replica's low level (through a matched rppd divider) with a reference at 0.65·vdd,
+  midpoint of vdd and the replica's low level (through a matched rppd divider) with a reference at 20/31 of vdd,
   so the amplitude stays the same across the fine range.
 - The coarse band comes from switched MIM banks, and a counter-based search picks the band at mid control.
 - The ring has three stages, to reach 2.5 GHz at 1.08 V.

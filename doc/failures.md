@@ -20,8 +20,18 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Seen: sizing runs, peak differential swing 0.46 to 0.56 of the DC swing Vsw, not the 0.65 budgeted. With
   Vsw = 0.5 vdd the peak came out near 0.27 V at ss_cold, below the specification's 300 mV.
 - Cause: the three-stage ring runs near the bandwidth of its own stage, so a stage never settles towards Vsw.
-- Fix: Vsw is 2/3 of vdd. The reference divider gives vref = 2/3 vdd for the midpoint of vdd and vrep.
-  The sizing runs gave 0.33 V at ss_cold and 0.46 V at ff_cold in the extreme bands.
+- Fix: Vsw was raised to a larger share of vdd. See the next entry for the share.
+
+## Swing window too narrow for the corner spread
+- Seen: swing bench with mismatch in full sign-off runs. With Vsw = 0.70 vdd the smallest swing was 291 mV
+  (ss_hot, band 7, top of the window). With Vsw = 0.727 vdd the largest was 517 mV (ff_hot, band 0, top of the
+  window) while the smallest rose to 320 mV.
+- Cause: the peak swing spreads by about 1.6 between ss_hot and the fast corners (supply, and a lower ratio of
+  peak to DC swing at the slow corner), and mismatch adds about 4% each way. That leaves little room in the
+  specification's 300 to 500 mV.
+- Fix: Vsw is 22/31 of vdd (0.71 vdd), set by a reference divider of 31 rppd units. A smaller spread needs a
+  swing reference that depends less on the supply, or less offset in the replica amplifier. A larger input
+  pair (8u/1u) halved the offset but cut the phase margin at ff_cold to 56 deg, so it was not kept.
 
 ## Mid control low in the fine range
 - Seen: sizing runs, band 3, p_mid of 20 to 28% over corners with the window at vtune 0.50 to 0.95 V.
@@ -52,3 +62,23 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Seen: loop bench, unity-gain frequency of only 28 MHz at ss_hot.
 - Cause: the amplifier's bias current fell with temperature and the slow corner.
 - Fix: a beta multiplier gives 17 uA within 5% at every corner.
+
+## Swing slots too short for the divider
+- Seen: swing bench, 18 of 30 runs gave no value: two whole divided cycles in an 18 ns slot, three needed.
+- Cause: in band 7 at the slow corners div_out runs near 4.5 ns a cycle.
+- Fix: the slots are 22 ns, measured from 1.5 ns after each band step.
+
+## Operating point failed with mismatch at the slow corners
+- Seen: swing bench at ss_cold and ss_hot with mismatch, "timestep too small" at the initial point.
+- Cause: with en low the buffer's AC-coupled nodes sit on capacitors alone.
+- Fix: the runs use rshunt=1e12 (1 Tohm from every node to ground). A design that parks every node while
+  disabled would make this unnecessary.
+
+## Buffer duty cycle at the fastest setting of the slow corners
+- Seen: swing bench with mismatch, band 0 at the top of the window: 41.0 to 49.4% at ss_cold (about 3.2 GHz)
+  and 44.3 to 49.2% at ss_hot.
+- Cause: the inverter chain after the gain stages costs about 3.5% of duty cycle at ss_cold with no mismatch,
+  and device mismatch in the first inverter and the drivers adds up to 3.9% more.
+- Fix: still open. A duty-cycle correction loop around the chain brought the duty cycle to 50 to 53.6% in
+  hand runs, but did not settle within 40 ns, and the divider missed counts while it settled, so it was not
+  kept.
