@@ -24,27 +24,31 @@ not kept.
      - Full-current replica at half scale regulating the low level, long tails, amplifier on the midpoint of
        vdd and vrep. The measured ratio of peak to DC swing was 0.46 to 0.56, not 0.65, so Vsw is 22/31 of vdd
        and vref 20/31 of vdd (see the design failures).
-     - swing bench, rows swing, duty and divider, every corner, six seeds, both window ends. See the README
-       for the full run's figures.
+     - swing bench, rows swing, duty and divider, every corner, six seeds, both window ends. The full run gave
+       307.7 to 509.4 mV: the swing row is open at ff_hot and on the pending list.
    * - R2
      - Stage gain 2.2 to 2.7 at ss_cold with a short pair and Vsw of 0.36 V.
      - Misses stage_gain
-     - Pair 48u/0.15u, larger Vsw. Gain at balance is 3.6 to 4.2 at ss_cold on the gain bench.
+     - Pair 48u/0.15u, larger Vsw. Gain at balance is 3.79 to 4.32 at ss_cold in the full run,
+       and 3.09 to 3.41 at ss_hot.
      - gain bench, row stage_gain at ss_cold. The gain at ss_hot is printed by ``signoff sim`` and recorded in
        the datasheet.
    * - R3
      - Fine range of 2.2 put band 0 at 5 to 6.5 GHz, beyond the divider and buffer.
      - Misses divider and duty at the fast corners
-     - PMOS share near 0.35 of the rppd conductance at the top of the window. The fine range is 1.23 to 1.36
-       in the sizing runs, and band 0 at the top reaches about 3.5 GHz at typical.
-     - swing bench in band 0 at the top of the window at ff_cold and ff_hot; bands bench.
+     - PMOS share near 0.35 of the rppd conductance at the top of the window. The fine range is 1.18 to 1.35
+       over corners in the full run, and band 0 at the top reaches 3.47 GHz at typical and 4.02 GHz at
+       ff_cold.
+     - swing bench in band 0 at the top of the window at ff_cold and ff_hot, where duty and divider are met
+       in the full run; bands bench.
    * - R4
      - Mid control at the bottom of the fine range at ss_cold.
      - Misses search at ss_cold
      - The window was set from the measured load thresholds (vtp bench: 0.40 V tt, 0.48 V ss_cold, 0.40 V
        ss_hot, 0.39 V ff_cold, 0.29 V ff_hot). With the window at 0.50 to 0.95 V the tuning curve was convex
        and p_mid read 20 to 28%, so the window is 0.65 to 0.95 V, mid control 0.80 V.
-     - bands bench printing p_mid at every corner (36 to 37% at typical). The search row waits for the model
+     - bands bench printing p_mid at every corner: 31.9 to 39.3% over corners, 34.7 to
+       36.0% at typical in the full run. The search row waits for the model
        bench, which is on the pending list.
    * - R5
      - The model's conductance from the replica is the chord one, while the ring follows the incremental one.
@@ -60,18 +64,23 @@ not kept.
      - A gain-sized pair pushes C0 up and band 3 down to 1.95 GHz.
      - Misses function_tt
      - Bank unit and a fixed cap are set from the sized pair. C0 is about 206 fF in band 0, unit 15 fF.
-     - vco bench, row function_tt: 2.51 GHz at typical; bands bench.
+     - vco bench, row function_tt: 2.537 GHz at typical in the full run; bands bench, band 3 at mid control
+       2.171 GHz (ss_hot) to 2.944 GHz (ff_cold).
    * - R8
      - Stepping vtune inside a transient made the replica re-settle for each point and the swing bench too long.
      - Costs CI time
      - vtune is fixed within each transient, bands are stepped live, one whole-IP run at typical was timed
-       (80 ns of simulation in 65 s), and the planted fault is aimed at the vco bench.
+       (80 ns of simulation in 41 s with trapezoidal integration at reltol 1e-3), and the planted fault is
+       aimed at the vco bench.
      - The CI wall time in the README.
    * - R9
      - The kick could end before the tails had gain.
      - Blocks start-up at that corner
-     - The one-shot releases the kick 18 to 28 ns after enable, and the loop's unity gain is 63 MHz or more.
-     - startup bench at every corner, row startup, printing kick_margin_ns; loop bench, row replica_pm.
+     - The one-shot releases the kick 23 to 36 ns after enable, and the loop's unity gain is 63 MHz or more.
+       A full run first showed the kick falling 1.6 ns before vbn settled at ff_hot, so the one-shot was
+       lengthened (see the design failures).
+     - startup bench at every corner, row startup, printing kick_margin_ns: 3.2 ns at ff_hot to 24.7 ns at
+       ss_cold in the full run, t_full 23.1 to 36.4 ns. Loop bench, row replica_pm: 71.6 degrees or more.
    * - S1
      - The start-up figure could be met by the kick's latched state before the ring oscillates.
      - Hides a late start

@@ -65,7 +65,7 @@ T {a third of the pre-driver: holds the phases in antiphase} 4760 -355 0 0 0.2 0
 T {a third of the pre-driver: holds the phases in antiphase} 4760 -205 0 0 0.2 0.2 {}
 T {a third of the pre-driver: holds the phases in antiphase} 4760 -55 0 0 0.2 0.2 {}
 T {a third of the pre-driver: holds the phases in antiphase} 4760 95 0 0 0.2 0.2 {}
-T {1.5 times the NMOS: trip at vdd/2} 5060 -355 0 0 0.2 0.2 {}
+T {1.8 times the NMOS: centres the clk_out duty cycle at the slow corners} 5060 -355 0 0 0.2 0.2 {}
 T {drives the divider and 20 fF} 5060 -205 0 0 0.2 0.2 {}
 T {copy of the clk_out driver} 5060 -55 0 0 0.2 0.2 {}
 T {copy of the clk_out driver} 5060 95 0 0 0.2 0.2 {}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 4820 20 0 0 {name=l195 lab=a3}
 C {lab_pin.sym} 4780 50 0 0 {name=l196 lab=b3}
 C {lab_pin.sym} 4820 80 0 0 {name=l197 lab=vss}
 C {lab_pin.sym} 4820 50 0 0 {name=l198 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -400 0 0 {name=M40 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -400 0 0 {name=M40 l=0.13u w=9.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5120 -430 0 0 {name=l199 lab=vdd}
 C {lab_pin.sym} 5080 -400 0 0 {name=l200 lab=a3}
 C {lab_pin.sym} 5120 -370 0 0 {name=l201 lab=clk_out}
@@ -344,7 +344,7 @@ C {lab_pin.sym} 5120 -280 0 0 {name=l203 lab=clk_out}
 C {lab_pin.sym} 5080 -250 0 0 {name=l204 lab=a3}
 C {lab_pin.sym} 5120 -220 0 0 {name=l205 lab=vss}
 C {lab_pin.sym} 5120 -250 0 0 {name=l206 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -100 0 0 {name=M42 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -100 0 0 {name=M42 l=0.13u w=9.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5120 -130 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} 5080 -100 0 0 {name=l208 lab=b3}
 C {lab_pin.sym} 5120 -70 0 0 {name=l209 lab=dummy}

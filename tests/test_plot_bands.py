@@ -1,0 +1,40 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import plot_bands  # noqa: E402
+
+
+def test_reads_the_curves_sorted_by_vtune(tmp_path):
+    t = tmp_path / "bands.table"
+    t.write_text("3 0.95 2.9\n3 0.65 2.2\n0 0.8 3.4\n3 0.8 2.5\n")
+    curves = plot_bands.read_table(t)
+    assert curves[3] == [(0.65, 2.2), (0.8, 2.5), (0.95, 2.9)]
+    assert curves[0] == [(0.8, 3.4)]
+
+
+def test_writes_the_plot(tmp_path):
+    t = tmp_path / "bands.table"
+    t.write_text("3 0.65 2.2\n3 0.8 2.5\n3 0.95 2.9\n")
+    out = tmp_path / "bands.png"
+    plot_bands.main([str(out), f"tt={t}", f"ss_hot={t}"])
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("text", ["3 0.8\n", "3 0.8 fail\n", ""])
+def test_garbled_or_empty_table_fails(tmp_path, text):
+    t = tmp_path / "bands.table"
+    t.write_text(text)
+    with pytest.raises((SystemExit, ValueError)):
+        plot_bands.read_table(t)
+
+
+def test_missing_table_or_typical_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plot_bands.read_table(tmp_path / "none.table")
+    t = tmp_path / "bands.table"
+    t.write_text("3 0.8 2.5\n")
+    with pytest.raises(SystemExit):
+        plot_bands.main([str(tmp_path / "x.png"), f"ss_hot={t}"])

@@ -32,18 +32,25 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Fix: Vsw is 22/31 of vdd (0.71 vdd), set by a reference divider of 31 rppd units. A smaller spread needs a
   swing reference that depends less on the supply, or less offset in the replica amplifier. A larger input
   pair (8u/1u) halved the offset but cut the phase margin at ff_cold to 56 deg, so it was not kept.
+- Still open: in the full run the smallest swing is 308 mV at ss_hot and the largest 509 mV at ff_hot (band 0,
+  top of the window), 6 of 1080 values above 500 mV, all at ff_hot. Three attempts are recorded: the share of
+  vdd (0.70, 0.727 and 22/31), the larger amplifier pair above, and a swing made less dependent on the supply.
+  For the last, the reference divider was set to 3/4 of vdd and a 5u/1u NMOS copy of the current reference's
+  diode sank current from vref, so that Vsw = vdd/2 plus a fixed drop. DC runs of pearl_bias alone gave a target
+  Vsw of 0.67 V at ss_cold, 0.78 V at ss_hot, 0.86 V at ff_cold and 0.99 V at ff_hot: the sunk current grows
+  with temperature, so the spread widened and the change was not kept. The row stays on the pending list.
 
 ## Mid control low in the fine range
 - Seen: sizing runs, band 3, p_mid of 20 to 28% over corners with the window at vtune 0.50 to 0.95 V.
 - Cause: at small overdrive the load PMOS saturates over most of the swing, so its conductance grows with the
   square of the overdrive and the tuning curve is convex.
 - Fix: the window is vtune 0.65 to 0.95 V, mid control 0.80 V. The sizing runs gave p_mid of 34 to 39% at
-  every corner, and the bands bench gives 36 to 37% at typical.
+  every corner, and the full run gives 31.9 to 39.3% over corners (bands bench).
 
 ## Band 3 above 2.7 GHz
 - Seen: sizing runs, band 3 at mid control at 2.70 to 2.92 GHz at typical.
 - Cause: the node capacitance came out lower than the 130 fF budget plus bank.
-- Fix: a fixed 32 fF cap_cmim in each bank sets C0. The whole IP now runs at 2.51 GHz (vco bench, typical).
+- Fix: a fixed 32 fF cap_cmim in each bank sets C0. The whole IP now runs at 2.54 GHz (vco bench, typical, full run).
 
 ## Start-up measured on the kick's latched state
 - Seen: a synthetic case in the measurement tests, where the ring stays latched with a large difference after
@@ -79,6 +86,18 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   and 44.3 to 49.2% at ss_hot.
 - Cause: the inverter chain after the gain stages costs about 3.5% of duty cycle at ss_cold with no mismatch,
   and device mismatch in the first inverter and the drivers adds up to 3.9% more.
-- Fix: still open. A duty-cycle correction loop around the chain brought the duty cycle to 50 to 53.6% in
-  hand runs, but did not settle within 40 ns, and the divider missed counts while it settled, so it was not
-  kept.
+- Fix: the clk_out driver's PMOS is 1.8 times its NMOS (9u against 5u), no longer 1.5 times, which lengthens
+  the high time at the fast settings and centres the band 0 spread. The first attempt, a duty-cycle correction
+  loop around the chain, brought the duty cycle to 50 to 53.6% in hand runs but did not settle within 40 ns,
+  and the divider missed counts while it settled, so it was not kept. A PMOS twice the NMOS on the clk_out
+  driver gave 48.4 to 54.2% at ss_cold, close to the upper limit; also widening the first inverter's PMOS gave
+  56.3% at ss_cold sample 6 (hand run, band 0 at the top of the window). With 9u, `signoff sim` of the swing
+  bench gave 47.0 to 52.6% at ss_cold.
+
+## Kick released before vbn had settled at the fast corners
+- Seen: full sign-off run, startup bench, kick_margin_ns of -1.57 ns at ff_hot and 0.27 ns at ff_cold: the
+  kick fell while vbn was still 17% above its final value at ff_hot.
+- Cause: at enable the amplifier drives vbn close to vdd, and vbn slews back over about 20 ns. The one-shot's
+  rppd and cap_cmim are both at their low corner values at ff, so the kick fell after only 18 ns.
+- Fix: the one-shot's rppd is 140u long instead of 110u. `signoff sim` of the startup bench gave a margin of
+  3.2 ns at ff_hot and 4.9 ns at ff_cold, and t_full of 36 ns at ss_cold against the limit of 50 ns.
