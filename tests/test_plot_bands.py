@@ -23,17 +23,17 @@ def test_writes_the_plot(tmp_path):
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-@pytest.mark.parametrize("text", ["3 0.8\n", "3 0.8 fail\n", ""])
+@pytest.mark.parametrize("text", ["3 0.8\n", "3 0.8 fail\n", "9 0.8 2.5\n", ""])
 def test_garbled_or_empty_table_fails(tmp_path, text):
     t = tmp_path / "bands.table"
     t.write_text(text)
-    with pytest.raises((SystemExit, ValueError)):
-        plot_bands.read_table(t)
+    with pytest.raises(SystemExit):
+        plot_bands.main([str(tmp_path / "x.png"), f"tt={t}"])
 
 
 def test_missing_table_or_typical_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        plot_bands.read_table(tmp_path / "none.table")
+    with pytest.raises(SystemExit):
+        plot_bands.main([str(tmp_path / "x.png"), f"tt={tmp_path / 'none.table'}"])
     t = tmp_path / "bands.table"
     t.write_text("3 0.8 2.5\n")
     with pytest.raises(SystemExit):

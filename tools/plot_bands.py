@@ -10,28 +10,26 @@ import sys
 
 import matplotlib
 
+from waves import WaveError, read_bands
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
 def read_table(path):
-    curves = {}
-    with open(path) as f:
-        for n, line in enumerate(f, start=1):
-            parts = line.split()
-            if len(parts) != 3:
-                raise SystemExit(f"{path}:{n}: expected 'band vtune GHz', got {line.strip()!r}")
-            band, vtune, ghz = int(parts[0]), float(parts[1]), float(parts[2])
-            curves.setdefault(band, []).append((vtune, ghz))
+    curves = read_bands(path)
     if not curves:
-        raise SystemExit(f"{path}: no settings")
-    return {b: sorted(points) for b, points in curves.items()}
+        raise WaveError(f"{path}: no settings")
+    return {band: sorted(points) for band, points in curves.items()}
 
 
 def main(argv):
     if len(argv) < 2 or any("=" not in a for a in argv[1:]):
         raise SystemExit(__doc__)
-    tables = {c: read_table(p) for c, p in (a.split("=", 1) for a in argv[1:])}
+    try:
+        tables = {c: read_table(p) for c, p in (a.split("=", 1) for a in argv[1:])}
+    except WaveError as error:
+        raise SystemExit(str(error))
     if "tt" not in tables:
         raise SystemExit("the typical corner tt is needed")
     fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)

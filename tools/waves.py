@@ -220,7 +220,8 @@ def pushing(paths, signal, level, start, stop):
     return [("push_pct", 100 * abs(high - low) / nominal)]
 
 
-def bands(path):
+def read_bands(path):
+    """The bands table, one line a setting (band, vtune, frequency), as {band: [(vtune, frequency), ...]}."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -238,6 +239,11 @@ def bands(path):
         if band not in range(8) or len(fields) != 3 or not math.isfinite(vtune * freq):
             raise WaveError(f"{path}:{number}: garbled line")
         points.setdefault(band, []).append((vtune, freq))
+    return points
+
+
+def bands(path):
+    points = read_bands(path)
 
     # Fine ranges
     ranges, mids = [], []
