@@ -22,7 +22,7 @@ not kept.
        reading the PMOS below saturation the swing also grew with vtune, wider than 300 to 500 mV allows.
      - Blocks swing at every corner
      - Full-current replica at half scale regulating the low level, long tails, amplifier on the midpoint of
-       vdd and vrep. The measured ratio of peak to DC swing was 0.46 to 0.56, not 0.65, so Vsw is 22/31 of vdd
+       vdd and vrep. The sizing runs gave a ratio of peak to DC swing of 0.46 to 0.56, not 0.65, so Vsw is 22/31 of vdd
        and vref 20/31 of vdd (see the design failures).
      - swing bench, rows swing, duty and divider, every corner, six seeds, both window ends. The full run gave
        307.7 to 509.4 mV: the swing row is open at ff_hot and on the pending list.
@@ -76,7 +76,9 @@ not kept.
    * - R9
      - The kick could end before the tails had gain.
      - Blocks start-up at that corner
-     - The one-shot releases the kick 23 to 36 ns after enable, and the loop's unity gain is 63 MHz or more.
+     - The one-shot releases the kick 22.4 to 35.2 ns after enable (startup bench, ``signoff sim`` at
+       each corner). The loop's unity gain is 23 to 33 MHz at ss_hot and up to 166 MHz at ff_cold (loop bench,
+       ``signoff sim`` at each corner), and vbn settles at least 3.2 ns before the kick falls.
        A full run first showed the kick falling 1.6 ns before vbn settled at ff_hot, so the one-shot was
        lengthened (see the design failures).
      - startup bench at every corner, row startup, printing kick_margin_ns: 3.2 ns at ff_hot to 24.7 ns at

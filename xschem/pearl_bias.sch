@@ -16,7 +16,7 @@ T {31 units of rppd 2u x 16u, 65 kohm, wide for matching: 11 above vref, 20 belo
 T {8 units of rppd 0.5u x 48u, 100 kohm a side: 0.8% of the replica current} 2340 -560 0 0 0.2 0.2 {}
 T {cap_cmim 4u x 4u, 24 fF: partly cancels the lag of the input and string capacitance on vsense} 2540 -60 0 0 0.2 0.2 {}
 T {1u/0.13u: holds the tails off while disabled} 2840 -490 0 0 0.2 0.2 {}
-T {rppd 0.5u x 140u and cap_cmim 18u x 18u: kick falls about 28 ns after en at typical, 23 to 36 ns over corners, after vbn has settled at the fast corners} 2840 -190 0 0 0.2 0.2 {}
+T {rppd 0.5u x 140u and cap_cmim 18u x 18u: kick falls about 28 ns after en at typical, 22 to 35 ns over corners, after vbn has settled at the fast corners} 2840 -190 0 0 0.2 0.2 {}
 T {NAND of en and the delayed complement} 3340 -190 0 0 0.2 0.2 {}
 T {PMOS 2u, NMOS 1u: CMOS driver for the clamp gate and its wire} 3940 -190 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}

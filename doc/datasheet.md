@@ -6,8 +6,9 @@ fine control vctrl. A replica-bias loop sets the tail current so that the low le
 vdd − Vsw with Vsw = 22/31 of vdd (0.71·vdd), whatever the load conductance. A 3-bit binary MIM bank on every ring node sets
 the coarse band, a CML-to-CMOS buffer drives clk_out, and a TSPC divide-by-8 drives div_out.
 
-All figures below come from the schematic with estimated wire loads (15 fF on every ring node). The run that
-made each is named beside it.
+The figures in the Results section come from the schematic with estimated wire loads (15 fF on every ring
+node), and each names the run that made it. The sizes table gives design targets and the kit's nominal values
+(sheet resistance and capacitance per area), not measured figures, except where a run is named.
 
 ## Changes from the published replica-biased ring
 
@@ -36,7 +37,7 @@ techniques", IEEE Journal of Solid-State Circuits, November 1996. We changed it 
 | Fixed cap | cap_cmim 4.6u × 4.6u, about 32 fF | band 3 near 2.5 GHz at mid control |
 | Replica | half of a fully switched side | low level of the ring |
 | Swing reference | 31 rppd units of 2u × 16u, vref at 20/31 of vdd | Vsw = 22/31 of vdd, units wide for matching |
-| Kick one-shot | rppd 0.5u × 140u, cap_cmim 18u × 18u | kick falls 23 to 36 ns after en, after vbn has settled |
+| Kick one-shot | rppd 0.5u × 140u, cap_cmim 18u × 18u | kick falls 22.4 to 35.2 ns after en, after vbn has settled (startup bench, `signoff sim` at each corner, 2026-12-25) |
 | clk_out driver | NMOS 5u, PMOS 9u, 2 fingers each | PMOS 1.8 times the NMOS centres the duty cycle |
 
 ## Fine control

@@ -69,6 +69,10 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Seen: loop bench, unity-gain frequency of only 28 MHz at ss_hot.
 - Cause: the amplifier's bias current fell with temperature and the slow corner.
 - Fix: a beta multiplier gives 17 uA within 5% at every corner.
+- Still seen: with the later sizes the loop bench gives a unity-gain frequency of 23 to 33 MHz at ss_hot again
+  (`signoff sim` of 2026-12-25; 69 to 86 MHz at tt, 150 to 166 MHz at ff_cold). No row bounds it, the phase
+  margin is 87 degrees there and the kick falls 22.9 ns after vbn has settled at ss_hot, but the cause of the
+  slow loop at ss_hot has not been traced yet.
 
 ## Swing slots too short for the divider
 - Seen: swing bench, 18 of 30 runs gave no value: two whole divided cycles in an 18 ns slot, three needed.
