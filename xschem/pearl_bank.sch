@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by tools/bank_schematic.py} -200 -260 0 0 0.2 0.2 {}
+T {typed out by xschem/pearl_bank.py} -200 -260 0 0 0.2 0.2 {}
 T {cap_cmim 3.2u x 3.2u, about 15 fF: unit for a band step near 9% at code 0 to 1} -40 -105 0 0 0.2 0.2 {}
 T {switch 2u/0.13u per unit: R_on C w below 0.1 at 4 GHz, off residue under 15% of the unit} -60 -15 0 0 0.2 0.2 {}
 T {cap_cmim 3.2u x 3.2u, about 15 fF: unit for a band step near 9% at code 0 to 1} 160 -105 0 0 0.2 0.2 {}

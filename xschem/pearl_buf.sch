@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by tools/output_cells.py} -200 -260 0 0 0.2 0.2 {}
 T {minimum: static control} -40 -355 0 0 0.2 0.2 {}
 T {minimum: static control} -40 -205 0 0 0.2 0.2 {}
 T {55 fF: 0.8 of the swing reaches the gate} 260 -355 0 0 0.2 0.2 {}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by tools/output_cells.py} -200 -260 0 0 0.2 0.2 {}
 T {as in pearl_buf} 260 -355 0 0 0.2 0.2 {}
 T {as in pearl_buf} 260 -205 0 0 0.2 0.2 {}
 T {as the preamplifier PMOS, 1.2 times wide: channel on, no current} 560 -355 0 0 0.2 0.2 {}

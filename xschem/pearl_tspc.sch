@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by tools/output_cells.py} -200 -260 0 0 0.2 0.2 {}
 T {2 um: a rises within a 45% low phase} -40 -355 0 0 0.2 0.2 {}
 T {2 um, in series with the data pull-up} -40 -205 0 0 0.2 0.2 {}
 T {pull-down of a} -40 -55 0 0 0.2 0.2 {}
