@@ -1,14 +1,17 @@
 # PEARL build and verification
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
 XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIG  := signoff/pearl.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS     := build/layout/pearl_core.gds
 CORNER  ?= tt
 
-.PHONY: all netlists sim test signoff clean
+.PHONY: all netlists sim test signoff layout clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -24,12 +27,43 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: netlists
+test: netlists layout
 	/usr/bin/python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	$(PYTHON_EXE) tools/rules.py $(GDS)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-signoff: netlists
-	signoff run $(CONFIG)
+signoff: netlists layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+layout: $(GDS)
+
+$(GDS): layout/pearl_core.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout $(PYTHON_EXE) layout/pearl_core.py $@
+
+# CROSSING CORNERS AND MISMATCH, outside CI
+CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32
+CROSSING_BENCHES := loop gain startup fast vco bands
+CROSSING_RUN     := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 --out build/crossings
+MC_CORNERS       := tt,ff_hot,ss_hot,ss_cold
+MC_SAMPLES       := 30
+MC_RUN           := signoff sim $(CONFIG) swing --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j 3 --out build/mc
+
+.PHONY: crossings mc
+
+# signoff exits 1 when a bench fails, so summary.py judges the run and names every failure
+crossings: netlists
+	rm -rf build/crossings build/crossings.log
+	-$(CROSSING_RUN) | tee build/crossings.log
+	/usr/bin/python3 tools/summary.py crossings build/crossings --config benches/crossings.toml \
+		--corners $(CROSSING_CORNERS) --benches "$(CROSSING_BENCHES)" --command "$(CROSSING_RUN)" \
+		--log build/crossings.log --out doc/crossings.md
+
+mc: netlists
+	rm -rf build/mc build/mc.log
+	-$(MC_RUN) | tee build/mc.log
+	/usr/bin/python3 tools/summary.py mc build/mc --config $(CONFIG) --corners $(MC_CORNERS) \
+		--samples $(MC_SAMPLES) --command "$(MC_RUN)" --log build/mc.log --out doc/mismatch.md
 
 clean:
 	rm -rf build

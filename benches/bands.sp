@@ -1,6 +1,7 @@
 PEARL bands, every band at the ends and the middle of the fine range
 
 .include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_core.spice
 .include $ROOT/spice/pearl_ring.spice
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
@@ -13,7 +14,7 @@ vband1 band1 0 pulse(0 {vdd} 57n 50p 50p 11.95n 24n)
 vband2 band2 0 pulse(0 {vdd} 69n 50p 50p 23.95n 48n)
 .include $ROOT/benches/harness.inc
 
-.options method=trap reltol=1e-3 rshunt=1e12
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

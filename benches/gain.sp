@@ -1,6 +1,7 @@
-PEARL stage gain at balance, biased by the replica loop and loaded by the next stage
+PEARL stage gain at balance, in the closed ring biased by the replica loop
 
 .include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_core.spice
 .include $ROOT/spice/pearl_replica.spice
 
 * SUPPLY AND CONTROLS
@@ -18,30 +19,37 @@ xbias vdd en vrep vsense vref ibias vbn kick 0 pearl_bias
 xamp vdd vsense vref ibias en vbn 0 pearl_amp
 xreplica vdd vrep vctrl vbn 0 pearl_replica
 
-* BALANCE POINT: a stage with its inputs and outputs joined
-xbalance vdd cm cm cm cm vctrl vbn 0 b0 b1 b2 0 pearl_stage
+* RING AT ITS BALANCED OPERATING POINT, every stage loaded by the buffer's input
+xcore vdd vctrl vbn kick b0 b1 b2 o1p o1n o2p o2n o3p o3n 0 pearl_core
+xload1 vdd o1p o1n 0 pearl_bufdummy
+xload2 vdd o2p o2n 0 pearl_bufdummy
+xload3 vdd o3p o3n 0 pearl_bufdummy
 
-* STAGE UNDER TEST AND ITS LOAD
-vinp drivep cm dc 0 ac 0.5
-vinn driven cm dc 0 ac -0.5
-rinp drivep inp 100
-rinn driven inn 100
-xstage vdd outp outn inp inn vctrl vbn 0 b0 b1 b2 0 pearl_stage
-xnext vdd nextp nextn outp outn vctrl vbn 0 b0 b1 b2 0 pearl_stage
+* DIFFERENTIAL TEST CURRENT INTO STAGE 1's OUTPUT
+* Stage k then drives stage k+1 alone, so the ratio of adjacent differential outputs is one stage's gain.
+iinjp 0 o1p dc 0 ac 0.5u
+iinjn 0 o1n dc 0 ac -0.5u
 
 .control
 set num_threads=1
 foreach window 0.65 0.95
   alter vfine dc = $window
   ac dec 10 100k 10meg
-  let gain = abs(v(outp) - v(outn))
-  let found = -1
-  meas ac found find gain at=1meg
-  if found <= 0
+  let d1 = v(o1p) - v(o1n)
+  let d2 = v(o2p) - v(o2n)
+  let d3 = v(o3p) - v(o3n)
+  let gain2 = abs(d2 / d1)
+  let gain3 = abs(d3 / d2)
+  let found2 = -1
+  let found3 = -1
+  meas ac found2 find gain2 at=1meg
+  meas ac found3 find gain3 at=1meg
+  if found2 <= 0 or found3 <= 0
     echo "gain: no measure at vtune = $window"
     quit 1
   end
-  echo "stage_gain = $&found"
+  echo "stage_gain = $&found2"
+  echo "stage_gain = $&found3"
 end
 .endc
 .end

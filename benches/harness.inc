@@ -1,8 +1,10 @@
 * SUPPLY
 vsupply vdd 0 {vdd + push}
 
-* ENABLE, rising at 2 ns from a CMOS driver
-ven enable 0 pwl(0 0 2n 0 2.1n {vdd + push})
+* ENABLE, rising at en_rise from a CMOS driver, low again from en_off to en_on
+.param en_rise = 2n en_off = 1 en_on = 2
+ven enable 0 pwl(0 0 {en_rise} 0 {en_rise + 0.1n} {vdd + push} {en_off} {vdd + push} {en_off + 0.1n} 0 {en_on} 0
++ {en_on + 0.1n} {vdd + push})
 ren enable en 1k
 cen en 0 10f
 

@@ -1,6 +1,7 @@
 PEARL replica-bias loop gain and phase at both ends of the fine range
 
 .include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_core.spice
 .include $ROOT/spice/pearl_ring.spice
 .include $ROOT/spice/pearl_replica.spice
 

@@ -1,6 +1,7 @@
 PEARL supply power, band 0 at the top of the fine range
 
 .include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_core.spice
 .include $ROOT/spice/pearl_ring.spice
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
@@ -12,7 +13,7 @@ vband1 band1 0 0
 vband2 band2 0 0
 .include $ROOT/benches/harness.inc
 
-.options method=trap reltol=1e-3 rshunt=1e12
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

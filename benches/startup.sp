@@ -1,6 +1,7 @@
-PEARL start-up from enable, band 7 at the bottom of the fine range
+PEARL start-up from enable and after a short low on en, band 7 at the bottom of the fine range
 
 .include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_core.spice
 .include $ROOT/spice/pearl_ring.spice
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
@@ -12,12 +13,21 @@ vband1 band1 0 {vdd}
 vband2 band2 0 {vdd}
 .include $ROOT/benches/harness.inc
 
-.options method=trap reltol=1e-3 rshunt=1e12
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(en) v(xvco.kick) v(xvco.vbn) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) i(vsupply)
 tran 10p 100n 0 10p
-wrdata startup.txt v(en) v(xvco.kick) v(xvco.vbn) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n)
+wrdata startup.txt v(en) v(xvco.kick) v(xvco.vbn) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) i(vsupply)
+destroy all
+
+* Re-enable after 20 ns low, once the first kick is long over
+alterparam en_off = 60n
+alterparam en_on = 80n
+reset
+tran 10p 180n 0 10p
+wrdata restart.txt v(en) v(xvco.kick) v(xvco.vbn) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) i(vsupply)
 .endc
 .end

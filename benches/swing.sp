@@ -1,6 +1,7 @@
 PEARL swing, duty cycle and division in every band at mid control and in bands 0 and 7 at the ends
 
 .include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_core.spice
 .include $ROOT/spice/pearl_ring.spice
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
@@ -16,7 +17,7 @@ vband1 band1 0 pulse(0 {vdd} {delay1} 50p 50p {width1} {2 * width1 + 100p})
 vband2 band2 0 pulse(0 {vdd} {delay2} 50p 50p {width2} {2 * width2 + 100p})
 .include $ROOT/benches/harness.inc
 
-.options method=trap reltol=1e-3 rshunt=1e12
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

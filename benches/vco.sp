@@ -1,6 +1,7 @@
 PEARL whole IP from enable, band 3 at mid control
 
 .include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_core.spice
 .include $ROOT/spice/pearl_ring.spice
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
@@ -12,7 +13,7 @@ vband1 band1 0 {vdd}
 vband2 band2 0 0
 .include $ROOT/benches/harness.inc
 
-.options method=trap reltol=1e-3 rshunt=1e12
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

@@ -4,8 +4,4 @@ xloadp vdd outp vctrl vss pearl_load
 xloadn vdd outn vctrl vss pearl_load
 xbankp outp b0 b1 b2 vss pearl_bank
 xbankn outn b0 b1 b2 vss pearl_bank
-
-* estimated wire load, removed once the core is extracted
-cwirep outp vss 15f
-cwiren outn vss 15f
 .ends

@@ -135,10 +135,11 @@ T_EN = 1.01e-9
 T_KICK = 10.01e-9
 
 
-def startup_table(path, pairs):
+def startup_table(path, pairs, extra=None):
     time = np.arange(0, 60e-9, STEP)
     columns = {"en": ramp(time, 1e-9), "kick": ramp(time, 1.5e-9) - ramp(time, 10e-9)}
     columns["vbn"] = np.where(time > 1e-9, 0.6 * (1 - np.exp(-(time - 1e-9) / 2e-9)), 0.0)
+    columns.update(extra(time) if extra else {})
     for name, difference in pairs.items():
         columns[f"{name}p"] = 0.8 + difference(time) / 2
         columns[f"{name}n"] = 0.8 - difference(time) / 2
@@ -174,6 +175,53 @@ def test_startup_ignores_the_latched_state(tmp_path, capsys):
     path = startup_table(tmp_path / "w.txt", {"a": latched(25e-9)})
     result = figures(capsys, "startup", path, "--en", "en", "--kick", "kick", "--level", 0.6, "--pair", "ap,an")
     assert result["t_full_ns"] == [pytest.approx(1e9 * (26e-9 - T_EN), abs=0.02)]
+
+
+def overshoot(time):
+    bump = 0.12 * np.exp(-(((time - 6e-9) / 1e-9) ** 2))
+    ripple = 3e-3 * np.sin(2 * np.pi * 5e9 * time)
+    drawn = 1e-3 + ripple + 2e-3 * np.exp(-(((time - 8e-9) / 0.5e-9) ** 2))
+    return {"vbn": np.where(time > 1e-9, 0.6 * (1 - np.exp(-(time - 1e-9) / 0.5e-9)), 0.0) + bump,
+            "vsupply#branch": -drawn}
+
+
+def test_startup_reports_vbn_overshoot_and_supply_peak(tmp_path, capsys):
+    path = startup_table(tmp_path / "w.txt", {"a": growing(11e-9, 15e-9)}, overshoot)
+    result = figures(capsys, "startup", path, "--en", "en", "--kick", "kick", "--level", 0.6, "--pair", "ap,an",
+                     "--vbn", "vbn", "--supply", "i(vsupply)")
+    assert result["vbn_peak_ratio"] == [pytest.approx(0.72 / 0.6, abs=0.01)]
+    # The 5 ns mean of the bump holds 2 mA x 0.5 ns x sqrt(pi) and none of the ripple
+    assert result["idd_peak_ma"] == [pytest.approx(1 + 2 * 0.5 * np.sqrt(np.pi) / 5, abs=0.01)]
+    assert result["idd_settled_ma"] == [pytest.approx(1.0, abs=0.01)]
+
+
+def test_startup_supply_of_the_wrong_sign_fails(tmp_path):
+    reverse = lambda time: {"vsupply#branch": -overshoot(time)["vsupply#branch"]}
+    path = startup_table(tmp_path / "w.txt", {"a": growing(11e-9, 15e-9)}, reverse)
+    with pytest.raises(waves.WaveError):
+        waves.startup(waves.read(path), "en", "kick", 0.6, [("ap", "an")], supply="i(vsupply)")
+
+
+def reenable(time):
+    en = ramp(time, 1e-9) - ramp(time, 20e-9) + ramp(time, 25e-9)
+    kick = ramp(time, 1.5e-9) - ramp(time, 10e-9) + ramp(time, 25.5e-9) - ramp(time, 34e-9)
+    return {"en": en, "kick": kick}
+
+
+def test_startup_counts_from_the_last_enable(tmp_path, capsys):
+    path = startup_table(tmp_path / "w.txt", {"a": growing(35e-9, 38e-9)}, reenable)
+    result = figures(capsys, "startup", path, "--en", "en", "--kick", "kick", "--level", 0.6, "--pair", "ap,an")
+    assert result["t_full_ns"] == [pytest.approx(1e9 * (38.75e-9 - 25.01e-9), abs=0.02)]
+
+
+def test_startup_counts_toggles_under_the_kick(tmp_path, capsys):
+    early = lambda time: np.where(time < 5e-9, 0.0, 0.3 * np.sin(2 * np.pi * 1e9 * (time - 5e-9)))
+    path = startup_table(tmp_path / "w.txt", {"a": growing(11e-9, 15e-9), "b": early})
+    result = figures(capsys, "startup", path, "--en", "en", "--kick", "kick", "--level", 0.6, "--pair", "ap,an",
+                     "--pair", "bp,bn")
+    assert result["kick_toggles"] == [9]
+    quiet = startup_table(tmp_path / "q.txt", {"a": growing(11e-9, 15e-9)})
+    assert figures(capsys, "startup", quiet, "--en", "en", "--kick", "kick", "--level", 0.6, "--pair", "ap,an")["kick_toggles"] == [0]
 
 
 def test_startup_without_oscillation_fails(tmp_path):

@@ -7,6 +7,8 @@ import numpy as np
 MIN_CYCLES = 3
 QUALIFY = 0.9
 SETTLE_BAND = 0.1
+STILL_BAND = 0.05    # V of difference a ring stage must pass on both sides to count as a toggle
+SUPPLY_WINDOW = 5e-9  # s, the supply current's peak is of its mean over this window
 
 
 class WaveError(Exception):
@@ -149,6 +151,22 @@ def power(waves, current, vdd, clock, level):
     return 1e3 * watts
 
 
+def running_average(time, values, window):
+    """Mean over the trailing window at every sample that has a whole window behind it."""
+    integral = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) * np.diff(time) / 2)))
+    ends = time[time >= time[0] + window]
+    if not len(ends):
+        raise WaveError(f"waveform shorter than the {window:.3g} s window")
+    return (np.interp(ends, time, integral) - np.interp(ends - window, time, integral)) / window
+
+
+def toggles(values, band):
+    """Zero crossings of a difference, counted only when it passes from beyond -band to beyond +band or back."""
+    outside = np.sign(values) * (np.abs(values) > band)
+    signs = outside[outside != 0]
+    return int(np.count_nonzero(signs[1:] != signs[:-1]))
+
+
 def first_after(times, start, what):
     later = times[times > start]
     if not len(later):
@@ -186,9 +204,12 @@ def settle_time(time, values, start, final):
     return time[i] + (edge - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i])
 
 
-def startup(waves, en, kick, level, pairs, vbn=None, settle=20e-9):
+def startup(waves, en, kick, level, pairs, vbn=None, supply=None, settle=20e-9):
     time = waves.time
-    t_en = first_after(crossings(time, waves.column(en), level, "rise"), -math.inf, f"rising edge on {en}")
+    rises = crossings(time, waves.column(en), level, "rise")
+    if not len(rises):
+        raise WaveError(f"no rising edge on {en}")
+    t_en = rises[-1]
     t_kick = first_after(crossings(time, waves.column(kick), level, "fall"), t_en, f"falling edge on {kick} after {en}")
     settle_start = time[-1] - settle
     if settle_start <= t_kick:
@@ -197,8 +218,13 @@ def startup(waves, en, kick, level, pairs, vbn=None, settle=20e-9):
     # Half cycles count only from the first zero crossing after kick falls, because
     # the latched state during kick holds a large difference that is not oscillation.
     t_full = t_kick
+    # The ring must stay latched while kick is above 90% of vdd (level is vdd/2)
+    t_release = first_after(crossings(time, waves.column(kick), 1.8 * level, "fall"), t_en, f"release of {kick}")
+    held_still = (time >= t_en) & (time <= t_release)
+    still = 0
     for p, n in pairs:
         d = waves.column(p) - waves.column(n)
+        still = max(still, toggles(d[held_still], STILL_BAND))
         events = peak_events(time, d, t_kick)
         top, bottom = settled_peaks(events, settle_start, f"{p},{n}")
         missed = [i for i, (t, v) in enumerate(events) if v < QUALIFY * top and v > QUALIFY * bottom]
@@ -207,11 +233,23 @@ def startup(waves, en, kick, level, pairs, vbn=None, settle=20e-9):
             raise WaveError(f"{p},{n}: swing does not hold before the settle window")
         t_full = max(t_full, held[1][0])
 
-    figures = [("t_full_ns", 1e9 * (t_full - t_en))]
+    figures = [("t_full_ns", 1e9 * (t_full - t_en)), ("kick_toggles", still)]
+    after = time >= t_en
     if vbn is not None:
         bias = waves.column(vbn)
         final = average(time, bias, settle_start, time[-1])
+        if final <= 0:
+            raise WaveError(f"{vbn} settles at {final:.6g} V")
         figures.append(("kick_margin_ns", 1e9 * (t_kick - settle_time(time, bias, t_en, final))))
+        figures.append(("vbn_peak_ratio", np.max(bias[after]) / final))
+    if supply is not None:
+        drawn = -waves.column(supply)
+        settled = average(time, drawn, settle_start, time[-1])
+        if settled <= 0:
+            raise WaveError(f"{supply} delivers no current ({1e3 * settled:.6g} mA), check its sign")
+        smooth = running_average(time[after], drawn[after], SUPPLY_WINDOW)
+        figures.append(("idd_peak_ma", 1e3 * np.max(smooth)))
+        figures.append(("idd_settled_ma", 1e3 * settled))
     return figures
 
 
@@ -330,6 +368,7 @@ def parser():
     sub.add_argument("--level", type=float, required=True)
     sub.add_argument("--pair", type=pair, action="append", required=True)
     sub.add_argument("--vbn")
+    sub.add_argument("--supply")
     sub.add_argument("--settle", type=float, default=20e-9)
 
     sub = commands.add_parser("push")
@@ -364,7 +403,7 @@ def figures(args):
         return [(args.name, value) for value in swing(waves, args.pair)]
     if args.command == "power":
         return [(args.name, power(waves, args.current, args.vdd, args.clock, args.level))]
-    return startup(waves, args.en, args.kick, args.level, args.pair, args.vbn, args.settle)
+    return startup(waves, args.en, args.kick, args.level, args.pair, args.vbn, args.supply, args.settle)
 
 
 def main(argv=None):

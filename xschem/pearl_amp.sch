@@ -4,14 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {40u/0.13u, 10 fingers: about 10 mV drop at full current, shared by load and output so the drop does not unbalance them} 560 -570 0 0 0.2 0.2 {}
-T {8u/0.3u, 2 fingers: same current density as the output device, so first sits at the mirror voltage} 60 -380 0 0 0.2 0.2 {}
+T {8u/0.3u, 2 fingers: mirror load} 60 -380 0 0 0.2 0.2 {}
 T {4u/0.5u: small gate on the slow vsense node, since a larger pair delays vbn at start-up} 60 -180 0 0 0.2 0.2 {}
-T {1u/0.5u unit: tail 2 units, output sink 8 units} 60 190 0 0 0.2 0.2 {}
-T {64u/0.3u, 16 fingers: 8 times the load device, low Vsg keeps the input pair saturated at 1.08 V} 860 -380 0 0 0.2 0.2 {}
+T {1u/0.5u unit: tail 4 units, so vbn slews at about 50 mV/ns from enable; output sink 24 units} 60 190 0 0 0.2 0.2 {}
+T {32u/0.3u, 8 fingers: small gate, so the pole of first and the zero resistor stays above 500 MHz; Vsg low enough for the input pair at 1.08 V} 860 -380 0 0 0.2 0.2 {}
 T {rppd 0.5u x 4u, about 2 kohm: above 1/gm of the output device, so the zero is in the left half plane} 1160 -250 0 0 0.2 0.2 {}
-T {cap_cmim 17u x 17u, 0.43 pF: 63 MHz unity gain at ss_hot, 70 deg at ff_cold} 1160 -50 0 0 0.2 0.2 {}
-T {Pulls first low while disabled, so Cc starts near its running charge and vbn rises without slewing} 1160 150 0 0 0.2 0.2 {}
+T {cap_cmim 28u x 28u, 1.2 pF: phase margin above 65 deg against the 2.5 pF of tail gates on vbn} 1160 -50 0 0 0.2 0.2 {}
+T {Parks first at vdd while disabled, so the output device is off and vbn rises from vss at enable} 1160 150 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -200 -270 0 0 {name=p2 lab=inp}
 C {ipin.sym} -200 -240 0 0 {name=p3 lab=inn}
@@ -19,19 +18,14 @@ C {ipin.sym} -200 -210 0 0 {name=p4 lab=ibias}
 C {ipin.sym} -200 -180 0 0 {name=p5 lab=en}
 C {opin.sym} -200 -150 0 0 {name=p6 lab=out}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -500 0 0 {name=M1 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 -500 0 0 {name=l1 lab=enb}
-C {lab_pin.sym} 540 -530 0 0 {name=l2 lab=vdd}
-C {lab_pin.sym} 540 -500 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 540 -470 0 0 {name=l4 lab=supply}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -300 0 0 {name=M2 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 -300 0 0 {name=l5 lab=mirror}
-C {lab_pin.sym} 240 -330 0 0 {name=l6 lab=supply}
+C {lab_pin.sym} 240 -330 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 240 -300 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 240 -270 0 0 {name=l8 lab=mirror}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 0 {name=M3 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -300 0 0 {name=l9 lab=mirror}
-C {lab_pin.sym} 540 -330 0 0 {name=l10 lab=supply}
+C {lab_pin.sym} 540 -330 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 540 -300 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 540 -270 0 0 {name=l12 lab=first}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -49,17 +43,17 @@ C {lab_pin.sym} 90 70 0 0 {name=l21 lab=ibias}
 C {lab_pin.sym} 50 100 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 90 130 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 90 100 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 370 100 0 0 {name=M7 l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 100 0 0 {name=M7 l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 390 70 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 350 100 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 390 130 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 390 100 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -300 0 0 {name=M8 l=0.3u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -300 0 0 {name=M8 l=0.3u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -300 0 0 {name=l29 lab=first}
-C {lab_pin.sym} 840 -330 0 0 {name=l30 lab=supply}
+C {lab_pin.sym} 840 -330 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 840 -300 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 840 -270 0 0 {name=l32 lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 100 0 0 {name=M9 l=0.5u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 100 0 0 {name=M9 l=0.5u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 70 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 800 100 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 840 130 0 0 {name=l35 lab=vss}
@@ -67,21 +61,11 @@ C {lab_pin.sym} 840 100 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/rppd.sym} 1120 -200 0 0 {name=R1 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 -230 0 0 {name=l37 lab=first}
 C {lab_pin.sym} 1120 -170 0 0 {name=l38 lab=zero}
-C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=C1 model=cap_cmim w=17e-6 l=17e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=C1 model=cap_cmim w=28e-6 l=28e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1120 -30 0 0 {name=l39 lab=zero}
 C {lab_pin.sym} 1120 30 0 0 {name=l40 lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 170 0 0 {name=l41 lab=first}
-C {lab_pin.sym} 1100 200 0 0 {name=l42 lab=enb}
-C {lab_pin.sym} 1140 230 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1140 200 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -300 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1400 -300 0 0 {name=l45 lab=en}
-C {lab_pin.sym} 1440 -330 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} 1440 -300 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 1440 -270 0 0 {name=l48 lab=enb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -100 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1440 -130 0 0 {name=l49 lab=enb}
-C {lab_pin.sym} 1400 -100 0 0 {name=l50 lab=en}
-C {lab_pin.sym} 1440 -70 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 1440 -100 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 200 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 170 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1100 200 0 0 {name=l42 lab=en}
+C {lab_pin.sym} 1140 230 0 0 {name=l43 lab=first}
+C {lab_pin.sym} 1140 200 0 0 {name=l44 lab=vdd}

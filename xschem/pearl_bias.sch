@@ -287,3 +287,9 @@ C {lab_pin.sym} 4020 70 0 0 {name=l145 lab=kick}
 C {lab_pin.sym} 3980 100 0 0 {name=l146 lab=kickb}
 C {lab_pin.sym} 4020 130 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 4020 100 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 270 0 0 {name=l200 lab=delay}
+C {lab_pin.sym} 2780 300 0 0 {name=l201 lab=enb}
+C {lab_pin.sym} 2820 330 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 2820 300 0 0 {name=l203 lab=vss}
+T {2u/0.13u: empties the delay cap within a nanosecond of en falling, so every re-enable gets a whole kick} 2840 360 0 0 0.2 0.2 {}

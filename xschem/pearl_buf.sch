@@ -356,3 +356,35 @@ C {lab_pin.sym} 5120 50 0 0 {name=l214 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 5400 -100 0 0 {name=C11 model=cap_cmim w=4.45e-6 l=4.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5400 -130 0 0 {name=l215 lab=dummy}
 C {lab_pin.sym} 5400 -70 0 0 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -300 0 0 {name=M44 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 -330 0 0 {name=l300 lab=na1}
+C {lab_pin.sym} 5680 -300 0 0 {name=l301 lab=enb}
+C {lab_pin.sym} 5720 -270 0 0 {name=l302 lab=vss}
+C {lab_pin.sym} 5720 -300 0 0 {name=l303 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -150 0 0 {name=M45 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 -180 0 0 {name=l304 lab=nb1}
+C {lab_pin.sym} 5680 -150 0 0 {name=l305 lab=enb}
+C {lab_pin.sym} 5720 -120 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 5720 -150 0 0 {name=l307 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 0 0 0 {name=M46 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 -30 0 0 {name=l308 lab=na2}
+C {lab_pin.sym} 5680 0 0 0 {name=l309 lab=enb}
+C {lab_pin.sym} 5720 30 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 5720 0 0 0 {name=l311 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 150 0 0 {name=M47 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 120 0 0 {name=l312 lab=nb2}
+C {lab_pin.sym} 5680 150 0 0 {name=l313 lab=enb}
+C {lab_pin.sym} 5720 180 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 5720 150 0 0 {name=l315 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -300 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -330 0 0 {name=l316 lab=sp}
+C {lab_pin.sym} 5980 -300 0 0 {name=l317 lab=enb}
+C {lab_pin.sym} 6020 -270 0 0 {name=l318 lab=vss}
+C {lab_pin.sym} 6020 -300 0 0 {name=l319 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 -100 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -130 0 0 {name=l320 lab=vdd}
+C {lab_pin.sym} 5980 -100 0 0 {name=l321 lab=en}
+C {lab_pin.sym} 6020 -70 0 0 {name=l322 lab=sn}
+C {lab_pin.sym} 6020 -100 0 0 {name=l323 lab=vdd}
+T {minimum: parks the AC-coupled gates and, through their rppd, the preamplifier outputs at vss with en low} 5660 -400 0 0 0.2 0.2 {}
+T {minimum: hold the shared header low and the footer high with en low, so both latch inverters are off} 5960 -400 0 0 0.2 0.2 {}

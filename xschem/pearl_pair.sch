@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {48u/0.15u, 8 fingers: gain above 3.5 at ss_cold; L above minimum for a lower threshold and more r_o} -80 -250 0 0 0.2 0.2 {}
-T {24u/0.5u, 4 fingers: long so the ring's current follows the replica's; Vds near 0.2 V at ss_cold} 220 -50 0 0 0.2 0.2 {}
+T {120u/0.4u, 20 fingers: Vds above Vdsat by 40 mV or more at the slow corners, so the ring follows the replica} 220 -50 0 0 0.2 0.2 {}
 T {4u/0.13u: pulls outp low during kick; tied off in stages 2 and 3} 420 -250 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -250 0 0 {name=p1 lab=outp}
 C {iopin.sym} -300 -220 0 0 {name=p2 lab=outn}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 140 -180 0 0 {name=l5 lab=inn}
 C {lab_pin.sym} 180 -210 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 180 -150 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 180 -180 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -60 0 0 {name=M3 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -60 0 0 {name=M3 l=0.4u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 -60 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 180 -90 0 0 {name=l10 lab=tail}
 C {lab_pin.sym} 180 -30 0 0 {name=l11 lab=vss}

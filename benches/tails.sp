@@ -1,0 +1,53 @@
+PEARL tail headroom of the ring and the replica, band 3 at both ends of the fine range
+
+.include $ROOT/spice/pearl_stage.spice
+.include $ROOT/spice/pearl_core.spice
+.include $ROOT/spice/pearl_ring.spice
+.include $ROOT/spice/pearl_replica.spice
+.include $ROOT/spice/pearl_div8.spice
+.include $ROOT/spice/pearl_vco.spice
+
+.param vtune = 0.65 push = 0
+vband0 band0 0 {vdd}
+vband1 band1 0 {vdd}
+vband2 band2 0 0
+.include $ROOT/benches/harness.inc
+
+.options method=trap reltol=1e-3
+.control
+set num_threads=1
+foreach point 0.65 0.95
+  alterparam vtune = $point
+  reset
+  save v(xvco.xring.xcore.xstage1.xpair.tail) v(xvco.xreplica.xhalf.tail) v(xvco.vbn)
+  save @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[vdss] @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[ids]
+  save @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[vdss] @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[ids]
+  tran 10p 70n 0 10p
+
+  * Means over whole ring cycles, well after start-up
+  let ringds = 0
+  let ringsat = 0
+  let ringid = 0
+  let repds = 0
+  let repsat = 0
+  let repid = 0
+  meas tran ringds avg v(xvco.xring.xcore.xstage1.xpair.tail) from=50n to=70n
+  meas tran ringsat avg @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[vdss] from=50n to=70n
+  meas tran ringid avg @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[ids] from=50n to=70n
+  meas tran repds avg v(xvco.xreplica.xhalf.tail) from=50n to=70n
+  meas tran repsat avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[vdss] from=50n to=70n
+  meas tran repid avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[ids] from=50n to=70n
+  if repid <= 0
+    echo "tails: no replica current at vtune = $point"
+    quit 1
+  end
+  let ringmargin = 1000 * (ringds - ringsat)
+  let repmargin = 1000 * (repds - repsat)
+  let ratio = ringid / (2 * repid)
+  echo "ring_tail_margin_mv = $&ringmargin"
+  echo "replica_tail_margin_mv = $&repmargin"
+  echo "tail_ratio = $&ratio"
+  destroy all
+end
+.endc
+.end
