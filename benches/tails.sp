@@ -1,4 +1,4 @@
-PEARL tail headroom of the ring and the replica, band 3 at both ends of the fine range
+PEARL tail headroom and loop regulation, band 3 at both ends of the fine range
 
 .include $ROOT/spice/pearl_stage.spice
 .include $ROOT/spice/pearl_core.spice
@@ -22,6 +22,7 @@ foreach point 0.65 0.95
   save v(xvco.xring.xcore.xstage1.xpair.tail) v(xvco.xreplica.xhalf.tail) v(xvco.vbn)
   save @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[vdss] @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[ids]
   save @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[vdss] @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[ids]
+  save v(xvco.vsense) v(xvco.vref) v(xvco.xamp.first) v(xvco.xamp.tail) @n.xvco.xamp.xm5.nsg13_lv_nmos[vdss]
   tran 10p 70n 0 10p
 
   * Means over whole ring cycles, well after start-up
@@ -37,6 +38,16 @@ foreach point 0.65 0.95
   meas tran repds avg v(xvco.xreplica.xhalf.tail) from=50n to=70n
   meas tran repsat avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[vdss] from=50n to=70n
   meas tran repid avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[ids] from=50n to=70n
+  let sense = 0
+  let ref = 0
+  let first = 0
+  let amptail = 0
+  let inputsat = 0
+  meas tran sense avg v(xvco.vsense) from=50n to=70n
+  meas tran ref avg v(xvco.vref) from=50n to=70n
+  meas tran first avg v(xvco.xamp.first) from=50n to=70n
+  meas tran amptail avg v(xvco.xamp.tail) from=50n to=70n
+  meas tran inputsat avg @n.xvco.xamp.xm5.nsg13_lv_nmos[vdss] from=50n to=70n
   if repid <= 0
     echo "tails: no replica current at vtune = $point"
     quit 1
@@ -47,6 +58,12 @@ foreach point 0.65 0.95
   echo "ring_tail_margin_mv = $&ringmargin"
   echo "replica_tail_margin_mv = $&repmargin"
   echo "tail_ratio = $&ratio"
+
+  * Regulation of the loop: vsense against vref, and headroom of the amplifier's input device
+  let error = 1000 * (sense - ref)
+  let inputmargin = 1000 * (first - amptail - inputsat)
+  echo "sense_error_mv = $&error"
+  echo "input_margin_mv = $&inputmargin"
   destroy all
 end
 .endc

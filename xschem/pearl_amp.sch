@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {8u/0.3u, 2 fingers: mirror load} 60 -380 0 0 0.2 0.2 {}
-T {4u/0.5u: small gate on the slow vsense node, since a larger pair delays vbn at start-up} 60 -180 0 0 0.2 0.2 {}
-T {1u/0.5u unit: tail 4 units, so vbn slews at about 50 mV/ns from enable; output sink 24 units} 60 190 0 0 0.2 0.2 {}
-T {32u/0.3u, 8 fingers: small gate, so the pole of first and the zero resistor stays above 500 MHz; Vsg low enough for the input pair at 1.08 V} 860 -380 0 0 0.2 0.2 {}
+T {8u/0.3u, 2 fingers: same current density as the output device, so first sits at the mirror voltage and the loop has no systematic offset} 60 -380 0 0 0.2 0.2 {}
+T {4u/1u: low gm keeps the loop crossing under 200 MHz at ff_cold; small gate on the slow vsense node} 60 -180 0 0 0.2 0.2 {}
+T {1u/0.5u unit: tail 4 units, so vbn slews at about 50 mV/ns from enable; output sink 16 units} 60 190 0 0 0.2 0.2 {}
+T {64u/0.3u, 16 fingers: 8 times the load device at 8 times its current; low Vsg keeps the input pair saturated at 1.08 V} 860 -380 0 0 0.2 0.2 {}
 T {rppd 0.5u x 4u, about 2 kohm: above 1/gm of the output device, so the zero is in the left half plane} 1160 -250 0 0 0.2 0.2 {}
-T {cap_cmim 28u x 28u, 1.2 pF: phase margin above 65 deg against the 2.5 pF of tail gates on vbn} 1160 -50 0 0 0.2 0.2 {}
+T {cap_cmim 28u x 28u, 1.2 pF: phase margin above 60 deg against the 2.5 pF of tail gates on vbn} 1160 -50 0 0 0.2 0.2 {}
 T {Parks first at vdd while disabled, so the output device is off and vbn rises from vss at enable} 1160 150 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -200 -270 0 0 {name=p2 lab=inp}
@@ -28,12 +28,12 @@ C {lab_pin.sym} 500 -300 0 0 {name=l9 lab=mirror}
 C {lab_pin.sym} 540 -330 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 540 -300 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 540 -270 0 0 {name=l12 lab=first}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -130 0 0 {name=l13 lab=mirror}
 C {lab_pin.sym} 200 -100 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 240 -70 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 240 -100 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -100 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -100 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -130 0 0 {name=l17 lab=first}
 C {lab_pin.sym} 500 -100 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 540 -70 0 0 {name=l19 lab=tail}
@@ -48,12 +48,12 @@ C {lab_pin.sym} 390 70 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 350 100 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 390 130 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 390 100 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -300 0 0 {name=M8 l=0.3u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -300 0 0 {name=M8 l=0.3u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -300 0 0 {name=l29 lab=first}
 C {lab_pin.sym} 840 -330 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 840 -300 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 840 -270 0 0 {name=l32 lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 100 0 0 {name=M9 l=0.5u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 100 0 0 {name=M9 l=0.5u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 70 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 800 100 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 840 130 0 0 {name=l35 lab=vss}

@@ -69,21 +69,23 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Seen: loop bench, unity-gain frequency of only 28 MHz at ss_hot.
 - Cause: the amplifier's bias current fell with temperature and the slow corner.
 - Fix: a beta multiplier gives 17 uA within 5% at every corner.
-- Still seen: with the later sizes the loop bench gives a unity-gain frequency of 23 to 33 MHz at ss_hot again
-  (`signoff sim` of 2026-12-25; 69 to 86 MHz at tt, 150 to 166 MHz at ff_cold). No row bounds it, the phase
-  margin is 87 degrees there and the kick falls 22.9 ns after vbn has settled at ss_hot, but the cause of the
-  slow loop at ss_hot has not been traced yet.
+- Later cause: the slow loop at ss_hot (23 to 33 MHz of unity gain) came from the tails, which sat in triode
+  there, so the replica path had little gain. With the tails saturated it is 63 to 70 MHz (see below).
 
 ## Swing slots too short for the divider
 - Seen: swing bench, 18 of 30 runs gave no value: two whole divided cycles in an 18 ns slot, three needed.
 - Cause: in band 7 at the slow corners div_out runs near 4.5 ns a cycle.
 - Fix: the slots are 22 ns, measured from 1.5 ns after each band step.
 
-## Operating point failed with mismatch at the slow corners
-- Seen: swing bench at ss_cold and ss_hot with mismatch, "timestep too small" at the initial point.
-- Cause: with en low the buffer's AC-coupled nodes sit on capacitors alone.
-- Fix: the runs use rshunt=1e12 (1 Tohm from every node to ground). A design that parks every node while
-  disabled would make this unnecessary.
+## Buffer nodes held by leakage alone with en low
+- Seen: swing bench at ss_cold and ss_hot with mismatch, "timestep too small" at the initial point, which the
+  runs then hid with rshunt=1e12 (1 Tohm from every node to ground).
+- Cause: with en low the buffer's AC-coupled gates and the preamplifier outputs joined to them through rppd sat
+  on capacitors and off transistors, so only leakage set them (0.08 V at ss_cold in the idle bench).
+- Fix: minimum NMOS switches park the four AC-coupled gates at vss with en low, and the latch's shared header
+  and footer are held off. rshunt is gone from every deck. Without rshunt and before the switches were added,
+  three seeds each at ss_cold and ss_hot of the swing bench did start, after gmin stepping, so the original
+  failure was not seen again in that run.
 
 ## Buffer duty cycle at the fastest setting of the slow corners
 - Seen: swing bench with mismatch, band 0 at the top of the window: 41.0 to 49.4% at ss_cold (about 3.2 GHz)
@@ -105,3 +107,52 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   rppd and cap_cmim are both at their low corner values at ff, so the kick fell after only 18 ns.
 - Fix: the one-shot's rppd is 140u long instead of 110u. `signoff sim` of the startup bench gave a margin of
   3.2 ns at ff_hot and 4.9 ns at ff_cold, and t_full of 36 ns at ss_cold against the limit of 50 ns.
+- Later cause: the amplifier drove vbn towards vdd at enable (see the next entry). With vbn rising from vss the
+  one-shot keeps its 140u rppd and the margin is 6 ns or more at every corner.
+
+## Replica loop started from the wrong side
+- Seen: startup bench with the first cut's amplifier, ff_cold: vbn peaked at 2.0 times its settled value, the
+  ring toggled 19 to 52 times under the kick, and the supply current's 5 ns mean peaked at 9.7 mA against
+  6.9 mA settled.
+- Cause: the first stage was parked low while disabled, which turned the output PMOS fully on at enable. vbn
+  rose towards vdd and came back only through the class-A sink.
+- Fix: the first stage is parked at vdd, so the output device is off and vbn rises from vss at the rate the
+  Miller capacitor allows. The header switch of the amplifier went, because nothing flows with the tail
+  current off.
+
+## Kick one-shot that did not re-arm
+- Seen: startup bench, re-enable after 20 ns low, first cut: the kick fell 2 to 14 ns before vbn had settled
+  at every corner.
+- Cause: the one-shot's delay capacitor discharged through its own 140u rppd, with a time constant near 36 ns.
+- Fix: a 2u/0.13u NMOS empties the delay capacitor whenever en is low.
+
+## Tails at the edge of triode
+- Seen: tails bench, first cut: Vds less Vdsat of a ring tail down to -183 mV at ss_hot, and the ring's tail
+  current 0.93 to 1.11 times twice the replica's over corners.
+- Cause: Vsw of 22/31 of vdd puts the ring's common mode near 0.645 vdd, which leaves 0.2 to 0.26 V for the
+  tail at the slow corners, while a 24u/0.5u tail needed 0.33 to 0.45 V of Vdsat.
+- Fix: tails of 120u/0.4u in the ring and 60u/0.4u in the replica. A 96u/0.5u tail left only 10 mV at ss_hot.
+  A replica pair with its gate at vref in place of vdd, tried to match the two tails' Vds, put both tails
+  deep into triode and was not kept.
+
+## Loop phase margin after the tails were widened
+- Seen: loop bench, phase margin 30 to 53 degrees once the wider tails had put 2.5 pF on vbn and raised the
+  gain of the replica path.
+- Cause: the output pole on vbn, and above the zero the loop's gain set by gm of the input pair, the zero
+  resistor and gm of the output device, brought the crossing to 140 to 190 MHz.
+- Fix: the input pair is 4u/1u, so its gm and the crossing are lower, the Miller capacitor is 1.2 pF, and the
+  first stage's tail carries 4 units, so that vbn still slews at about 50 mV/ns from enable. The loop bench now
+  gives 63 to 93 degrees with 62 to 195 MHz of unity gain. A Miller capacitor of 1.35 pF with the old tail
+  current slowed vbn so much that the kick fell before vbn had settled at ss_cold, and a 0.5 kohm zero
+  resistor lowered the margin to 41 degrees.
+
+## Regulation error from a starved output device
+- Seen: tails bench, vsense 29 mV above vref at ss_hot and 11 mV at tt, so Vsw was about 8% short at ss_hot
+  and the swing bench gave 252 to 315 mV there without mismatch. The amplifier's input device sat 90 mV into
+  triode at ss_hot.
+- Cause: an intermediate sizing halved the output device to 32u and tripled its current to move the first
+  node's pole. Its larger Vsg pulled first down until the input pair left saturation, and the current density
+  no longer matched the mirror's.
+- Fix: the output device is 64u/0.3u again at 16 units, eight times the mirror device at eight times its
+  current. vsense is within 1.6 mV of vref at every corner and the input device keeps 73 mV of margin at
+  ss_hot. The tails bench prints both, so a sizing that starves the first stage is seen at once.
