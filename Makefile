@@ -42,24 +42,25 @@ $(GDS): layout/pearl_core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout $(PYTHON_EXE) layout/pearl_core.py $@
 
 # CROSSING CORNERS AND MISMATCH, outside CI
+JOBS             ?= 3
 CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32
 CROSSING_BENCHES := loop gain startup fast vco bands
-CROSSING_RUN     := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 --out build/crossings
+CROSSING_RUN     := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 MC_CORNERS       := tt,ff_hot,ss_hot,ss_cold
 MC_SAMPLES       := 30
-MC_RUN           := signoff sim $(CONFIG) swing --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j 3 --out build/mc
+MC_RUN           := signoff sim $(CONFIG) swing --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: crossings mc
 
 # signoff exits 1 when a bench fails, so summary.py judges the run and names every failure
-crossings: netlists
+crossings: netlists layout
 	rm -rf build/crossings build/crossings.log
 	-$(CROSSING_RUN) | tee build/crossings.log
 	/usr/bin/python3 tools/summary.py crossings build/crossings --config benches/crossings.toml \
 		--corners $(CROSSING_CORNERS) --benches "$(CROSSING_BENCHES)" --command "$(CROSSING_RUN)" \
 		--log build/crossings.log --out doc/crossings.md
 
-mc: netlists
+mc: netlists layout
 	rm -rf build/mc build/mc.log
 	-$(MC_RUN) | tee build/mc.log
 	/usr/bin/python3 tools/summary.py mc build/mc --config $(CONFIG) --corners $(MC_CORNERS) \

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {8u/0.3u, 2 fingers: same current density as the output device, so first sits at the mirror voltage and the loop has no systematic offset} 60 -380 0 0 0.2 0.2 {}
-T {4u/1u: low gm keeps the loop crossing under 200 MHz at ff_cold; small gate on the slow vsense node} 60 -180 0 0 0.2 0.2 {}
+T {4u/1.25u: low gm keeps the phase margin above 60 deg at ff with wcs passives; small gate on the slow vsense node} 60 -180 0 0 0.2 0.2 {}
 T {1u/0.5u unit: tail 4 units, so vbn slews at about 50 mV/ns from enable; output sink 16 units} 60 190 0 0 0.2 0.2 {}
 T {64u/0.3u, 16 fingers: 8 times the load device at 8 times its current; low Vsg keeps the input pair saturated at 1.08 V} 860 -380 0 0 0.2 0.2 {}
 T {rppd 0.5u x 4u, about 2 kohm: above 1/gm of the output device, so the zero is in the left half plane} 1160 -250 0 0 0.2 0.2 {}
@@ -28,12 +28,12 @@ C {lab_pin.sym} 500 -300 0 0 {name=l9 lab=mirror}
 C {lab_pin.sym} 540 -330 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 540 -300 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 540 -270 0 0 {name=l12 lab=first}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 0 {name=M4 l=1.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -130 0 0 {name=l13 lab=mirror}
 C {lab_pin.sym} 200 -100 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 240 -70 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 240 -100 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -100 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -100 0 0 {name=M5 l=1.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -130 0 0 {name=l17 lab=first}
 C {lab_pin.sym} 500 -100 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 540 -70 0 0 {name=l19 lab=tail}

@@ -16,7 +16,7 @@ T {31 units of rppd 2u x 16u, 65 kohm, wide for matching: 11 above vref, 20 belo
 T {8 units of rppd 0.5u x 48u, 100 kohm a side: 0.8% of the replica current} 2340 -560 0 0 0.2 0.2 {}
 T {cap_cmim 4u x 4u, 24 fF: partly cancels the lag of the input and string capacitance on vsense} 2540 -60 0 0 0.2 0.2 {}
 T {1u/0.13u: holds the tails off while disabled} 2840 -490 0 0 0.2 0.2 {}
-T {rppd 0.5u x 140u and cap_cmim 18u x 18u: kick falls about 28 ns after en at typical, 22 to 35 ns over corners, after vbn has settled at the fast corners} 2840 -190 0 0 0.2 0.2 {}
+T {rppd 0.5u x 160u and cap_cmim 18u x 18u: kick falls 7 ns or more after vbn has settled, also with bcs passives under ss MOS} 2840 -190 0 0 0.2 0.2 {}
 T {NAND of en and the delayed complement} 3340 -190 0 0 0.2 0.2 {}
 T {PMOS 2u, NMOS 1u: CMOS driver for the clamp gate and its wire} 3940 -190 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 2840 -430 0 0 {name=l109 lab=vbn}
 C {lab_pin.sym} 2800 -400 0 0 {name=l110 lab=enb}
 C {lab_pin.sym} 2840 -370 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 2840 -400 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/rppd.sym} 2800 -100 0 0 {name=R20 w=0.5e-6 l=140e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -100 0 0 {name=R20 w=0.5e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -130 0 0 {name=l113 lab=enbuf}
 C {lab_pin.sym} 2800 -70 0 0 {name=l114 lab=delay}
 C {sg13g2_pr/cap_cmim.sym} 2800 100 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 spiceprefix=X m=1}

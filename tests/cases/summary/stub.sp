@@ -1,0 +1,2 @@
+PEARL stub deck for the summary tests
+.end
