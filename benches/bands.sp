@@ -7,11 +7,11 @@ PEARL bands, every band at the ends and the middle of the fine range
 .include $ROOT/spice/pearl_div8.spice
 .include $ROOT/spice/pearl_vco.spice
 
-* Band codes 0 to 7 follow each other every 6 ns from 45 ns, after start-up in band 0.
+* Band codes 0 to 7 follow each other every 6 ns from 53 ns, after start-up in band 0.
 .param vtune = 0.65 push = 0
-vband0 band0 0 pulse(0 {vdd} 51n 50p 50p 5.95n 12n)
-vband1 band1 0 pulse(0 {vdd} 57n 50p 50p 11.95n 24n)
-vband2 band2 0 pulse(0 {vdd} 69n 50p 50p 23.95n 48n)
+vband0 band0 0 pulse(0 {vdd} 59n 50p 50p 5.95n 12n)
+vband1 band1 0 pulse(0 {vdd} 65n 50p 50p 11.95n 24n)
+vband2 band2 0 pulse(0 {vdd} 77n 50p 50p 23.95n 48n)
 .include $ROOT/benches/harness.inc
 
 .options method=trap reltol=1e-3
@@ -22,7 +22,7 @@ set wr_vecnames
 foreach point 0.65 0.8 0.95
   alterparam vtune = $point
   reset
-  tran 10p 93n 40n 10p
+  tran 10p 101n 48n 10p
   let d3 = v(xvco.o3p) - v(xvco.o3n)
   wrdata bands_$point d3
   destroy all

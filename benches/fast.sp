@@ -18,7 +18,7 @@ vband2 band2 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 70n 45n 10p
+tran 10p 78n 53n 10p
 wrdata fast.txt v(clk_out) v(div_out)
 .endc
 .end

@@ -18,7 +18,7 @@ vband2 band2 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 70n 45n 10p
+tran 10p 78n 53n 10p
 wrdata power.txt v(vdd) i(vsupply) v(clk_out)
 .endc
 .end

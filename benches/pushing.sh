@@ -3,4 +3,4 @@ set -e
 half=$(awk "BEGIN { print $SIGNOFF_VDD / 2 }")
 
 /usr/bin/python3 tools/waves.py push "$SIGNOFF_DIR/pushing_0.05" "$SIGNOFF_DIR/pushing_0" \
-    "$SIGNOFF_DIR/pushing_-0.05" --from 50e-9 --signal clk_out --level "$half"
+    "$SIGNOFF_DIR/pushing_-0.05" --from 58e-9 --signal clk_out --level "$half"

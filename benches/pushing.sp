@@ -21,7 +21,7 @@ set wr_vecnames
 foreach step 0.05 0 -0.05
   alterparam push = $step
   reset
-  tran 10p 70n 45n 10p
+  tran 10p 78n 53n 10p
   wrdata pushing_$step v(clk_out)
   destroy all
 end

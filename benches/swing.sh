@@ -5,8 +5,8 @@ waves="/usr/bin/python3 tools/waves.py"
 
 measure() {
     file="$SIGNOFF_DIR/$1"
-    start=$(awk "BEGIN { print (46.5 + 22 * $2) * 1e-9 }")
-    stop=$(awk "BEGIN { print (67 + 22 * $2) * 1e-9 }")
+    start=$(awk "BEGIN { print (54.5 + 22 * $2) * 1e-9 }")
+    stop=$(awk "BEGIN { print (75 + 22 * $2) * 1e-9 }")
     $waves swing "$file" --from "$start" --to "$stop" --pair xvco.o1p,xvco.o1n \
         --pair xvco.o2p,xvco.o2n --pair xvco.o3p,xvco.o3n
     $waves duty "$file" --from "$start" --to "$stop" --signal clk_out --level "$half"

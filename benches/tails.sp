@@ -23,7 +23,7 @@ foreach point 0.65 0.95
   save @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[vdss] @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[ids]
   save @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[vdss] @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[ids]
   save v(xvco.vsense) v(xvco.vref) v(xvco.xamp.first) v(xvco.xamp.tail) @n.xvco.xamp.xm5.nsg13_lv_nmos[vdss]
-  tran 10p 70n 0 10p
+  tran 10p 78n 0 10p
 
   * Means over whole ring cycles, well after start-up
   let ringds = 0
@@ -32,22 +32,22 @@ foreach point 0.65 0.95
   let repds = 0
   let repsat = 0
   let repid = 0
-  meas tran ringds avg v(xvco.xring.xcore.xstage1.xpair.tail) from=50n to=70n
-  meas tran ringsat avg @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[vdss] from=50n to=70n
-  meas tran ringid avg @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[ids] from=50n to=70n
-  meas tran repds avg v(xvco.xreplica.xhalf.tail) from=50n to=70n
-  meas tran repsat avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[vdss] from=50n to=70n
-  meas tran repid avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[ids] from=50n to=70n
+  meas tran ringds avg v(xvco.xring.xcore.xstage1.xpair.tail) from=58n to=78n
+  meas tran ringsat avg @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[vdss] from=58n to=78n
+  meas tran ringid avg @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[ids] from=58n to=78n
+  meas tran repds avg v(xvco.xreplica.xhalf.tail) from=58n to=78n
+  meas tran repsat avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[vdss] from=58n to=78n
+  meas tran repid avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[ids] from=58n to=78n
   let sense = 0
   let ref = 0
   let first = 0
   let amptail = 0
   let inputsat = 0
-  meas tran sense avg v(xvco.vsense) from=50n to=70n
-  meas tran ref avg v(xvco.vref) from=50n to=70n
-  meas tran first avg v(xvco.xamp.first) from=50n to=70n
-  meas tran amptail avg v(xvco.xamp.tail) from=50n to=70n
-  meas tran inputsat avg @n.xvco.xamp.xm5.nsg13_lv_nmos[vdss] from=50n to=70n
+  meas tran sense avg v(xvco.vsense) from=58n to=78n
+  meas tran ref avg v(xvco.vref) from=58n to=78n
+  meas tran first avg v(xvco.xamp.first) from=58n to=78n
+  meas tran amptail avg v(xvco.xamp.tail) from=58n to=78n
+  meas tran inputsat avg @n.xvco.xamp.xm5.nsg13_lv_nmos[vdss] from=58n to=78n
   if repid <= 0
     echo "tails: no replica current at vtune = $point"
     quit 1

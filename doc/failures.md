@@ -108,7 +108,7 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Fix: the one-shot's rppd is 140u long instead of 110u. `signoff sim` of the startup bench gave a margin of
   3.2 ns at ff_hot and 4.9 ns at ff_cold, and t_full of 36 ns at ss_cold against the limit of 50 ns.
 - Later cause: the amplifier drove vbn towards vdd at enable (see the next entry). With vbn rising from vss the
-  one-shot keeps its 140u rppd and the margin is 6 ns or more at every corner.
+  margin grew, and the crossing corners then set the one-shot's length (see the last entry).
 
 ## Replica loop started from the wrong side
 - Seen: startup bench with the first cut's amplifier, ff_cold: vbn peaked at 2.0 times its settled value, the
@@ -140,9 +140,8 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   gain of the replica path.
 - Cause: the output pole on vbn, and above the zero the loop's gain set by gm of the input pair, the zero
   resistor and gm of the output device, brought the crossing to 140 to 190 MHz.
-- Fix: the input pair is 4u/1u, so its gm and the crossing are lower, the Miller capacitor is 1.2 pF, and the
-  first stage's tail carries 4 units, so that vbn still slews at about 50 mV/ns from enable. The loop bench now
-  gives 63 to 93 degrees with 62 to 195 MHz of unity gain. A Miller capacitor of 1.35 pF with the old tail
+- Fix: the input pair is 4u/1.25u (see the last entry), so its gm and the crossing are lower, the Miller capacitor is 1.2 pF, and the
+  first stage's tail carries 4 units, so that vbn still slews at about 50 mV/ns from enable. A Miller capacitor of 1.35 pF with the old tail
   current slowed vbn so much that the kick fell before vbn had settled at ss_cold, and a 0.5 kohm zero
   resistor lowered the margin to 41 degrees.
 
@@ -156,3 +155,15 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Fix: the output device is 64u/0.3u again at 16 units, eight times the mirror device at eight times its
   current. vsense is within 1.6 mV of vref at every corner and the input device keeps 73 mV of margin at
   ss_hot. The tails bench prints both, so a sizing that starves the first stage is seen at once.
+
+## Loop and kick at the crossing corners
+- Seen: `make crossings` on the repaired design with the extracted core (2026-12-25, the run before the one
+  that doc/crossings.md records): a phase margin of 58.8 degrees at ff MOS with wcs passives, -40 C and 1.32 V,
+  and a kick margin of only 5.9 ns at ss MOS with bcs passives, 105 C and 1.08 V.
+- Cause: the wcs rppd raises the gain of the replica path while ff MOS speeds the amplifier, so the loop
+  crossed at up to 221 MHz. The bcs rppd and cap_cmim shorten the one-shot while ss MOS slows the loop.
+- Fix: the amplifier's input pair is 4u/1.25u instead of 4u/1u, and the one-shot's rppd is 160u instead of
+  140u. A 4u/1.5u pair gave 66 degrees or more but only 43 MHz of unity gain at ss_hot and a kick margin of
+  2.2 ns at the ss and bcs crossing. Six tail units on a 4u/1.5u pair left that kick margin at 3.1 ns. The
+  slow, hot start-up then takes about 41 ns against the limit of 50 ns.
+
