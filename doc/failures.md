@@ -167,3 +167,12 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   2.2 ns at the ss and bcs crossing. Six tail units on a 4u/1.5u pair left that kick margin at 3.1 ns. The
   slow, hot start-up then takes about 41 ns against the limit of 50 ns.
 
+
+## Bench windows that began before the ring had started
+- Seen: a clean-clone CI run after the one-shot grew to 160u: divider 8.085 at ss_cold sample 6, in the first
+  window of band 0 at the top of the window, where clk_out began to toggle only at 47 ns.
+- Cause: the longer kick moves the start of oscillation at the slow corners to about 45 ns after the start of
+  the run, and the first windows of the swing, bands, vco, power, pushing and fast benches began at 45 to
+  50 ns.
+- Fix: every window and band step of those benches starts 8 ns later. The swing bench at ss_cold with six
+  seeds then gives 7.998 to 8.002.
