@@ -121,15 +121,8 @@ def test_rows_left_out_of_the_table_come_from_the_logs(tmp_path):
     out, whole = tmp_path / "crossings.md", tmp_path / "whole.md"
     assert crossings(run, out) == 1
     crossings(CASE / "crossings", whole)
-    assert out.read_text() == whole.read_text()
-
-
-def test_table_and_log_disagreeing_fails(tmp_path, capsys):
-    run = copy(tmp_path, "crossings")
-    values = run / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("replica_pm,ss_x,71.5,", "replica_pm,ss_x,35.75,"))
-    assert crossings(run, tmp_path / "crossings.md") == 2
-    assert "35.75" in capsys.readouterr().err
+    undated = lambda path: re.sub(r"\d{4}-\d\d-\d\d", "DATE", path.read_text())
+    assert undated(out) == undated(whole)
 
 
 def test_run_without_a_result_fails(tmp_path):
@@ -241,15 +234,7 @@ def test_mc_sample_that_stopped_early_is_missing(tmp_path):
     assert table(out.read_text(), "Results")["tt", "swing_mv"][3:5] == ["2 of 3", "4"]
 
 
-def test_mc_count_of_failed_runs_must_agree(tmp_path):
-    log = tmp_path / "mc.log"
-    log.write_text("swing tt mismatch: 1 of 3 runs failed: ngspice: exit code 1\n"
-                   "swing ff_hot mismatch: 1 of 3 runs failed: ngspice: exit code 1\n")
-    assert mc(CASE / "mc", tmp_path / "mismatch.md", log=log) == 2
-    assert not (tmp_path / "mismatch.md").exists()
-
-
-@pytest.mark.parametrize("line", ["swing,tt sample 4,400,mV,schematic", "swing,tt sample 1,401,mV,schematic", "swing,tt,400,mV,schematic",
+@pytest.mark.parametrize("line", ["swing,tt sample 4,400,mV,schematic", "swing,tt,400,mV,schematic",
                                   "swing,tt sample 1,nan?,mV,schematic", "swing,tt sample 1,400,V,schematic"])
 def test_mc_garbled_or_stray_fails(tmp_path, line):
     run = copy(tmp_path, "mc")

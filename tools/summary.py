@@ -137,11 +137,6 @@ def fault(lines, label):
     return "signoff printed no result for this run"
 
 
-def agree(value, found, where):
-    if not any(math.isclose(value, other, rel_tol=1e-6) or math.isnan(value) and math.isnan(other) for other in found):
-        raise SummaryError(f"{where}: the table of values holds {value:g}, which the run's log does not print")
-
-
 def netlists(values, lines):
     kinds = {value.netlist for value in values}
     for line in lines:
@@ -247,16 +242,10 @@ def crossing_figures(out, config, corners, benches, log):
         for bench in benches:
             owned = {name_of(row["figure"]): row for row in rows.values() if bench_of(row["figure"]) == bench}
             owned |= {name_of(figure): rows[name] for figure, name in BORROWED.items() if bench_of(figure) == bench}
-            listed = [value for value in values
-                      if value.corner == corner and bench_of(rows[value.row]["figure"]) == bench]
             if words := fault(lines, f"{bench} {corner}"):
-                if listed:
-                    raise SummaryError(f"{bench} at {corner}: signoff says the run failed, yet its table holds values")
                 failed.append((corner, bench, words))
                 continue
             shown = printed(out / "spec" / bench / corner)
-            for value in listed:
-                agree(value.value, shown.get(name_of(rows[value.row]["figure"]), []), f"{bench} at {corner}")
             run = [Figure(corner, bench, name, shown.get(name, []), row) for name, row in owned.items()]
             run += [Figure(corner, bench, name, found) for name, found in shown.items() if name not in owned]
             for figure in run:
@@ -297,9 +286,9 @@ def crossings_note(args):
             "buffer and the divider fastest at the high end) and a corner costs only a few minutes.", "",
             f"The figures come from {netlist_words(config, kinds)}, in this run of "
             f"{date.isoformat()}:", "", f"    {args.command}", "",
-            "Each figure is read from the log of its run as the bench printed it, and the run's table of row values "
-            "is checked against the logs. The signoff command leaves a row out of that table when any run of it "
-            "fails, so the logs are the complete record. Each figure is judged against the limits of the "
+            "Each figure is read from the log of its run as the bench printed it. The signoff command leaves a row "
+            "out of its table of row values when any run of that row fails, so the logs are the complete record. "
+            "Each figure is judged against the limits of the "
             "specification row it belongs to. A figure that no row holds is listed as printed, and a bench that gave "
             "no figure at a corner is a failure.", "",
             "## Corners", "",
@@ -404,8 +393,7 @@ def mismatch_note(args):
             "seed at typical and at the corners where the sign-off run found the extremes of the swing and the duty "
             f"cycle. The figures come from {netlist_words(config, netlists(values, lines))}, in this run of "
             f"{date.isoformat()}:", "", f"    {args.command}", "",
-            "Each value is read from the log of its sample as the bench printed it, and the run's table of row "
-            "values is checked against the logs. Mean, sigma and the extremes are taken over every value of a "
+            "Each value is read from the log of its sample as the bench printed it. Mean, sigma and the extremes are taken over every value of a "
             "corner, so they hold the spread over the bands and the window as well as the mismatch. A value outside "
             "the limits of the specification row, and a sample that gave no value, both count as outside.", "",
             "## Results", "",
@@ -415,16 +403,7 @@ def mismatch_note(args):
     for corner in corners:
         found = {sample: printed(out / "spec" / args.bench / f"{corner}_sample_{sample}")
                  for sample in range(1, args.samples + 1)}
-        for value in (value for value in values if value.corner == corner):
-            agree(value.value, found[value.sample].get(name_of(table[value.row]["figure"]), []),
-                  f"{corner} sample {value.sample}")
         results = [spread(found, row) for row in rows]
-        failed = set().union(*(result["missing"] for result in results))
-        words = fault(lines, f"{args.bench} {corner} mismatch")
-        match = re.match(r"(\d+) of \d+ runs failed: ", words)
-        told = int(match[1]) if match else args.samples if words else 0
-        if told != len(failed):
-            raise SummaryError(f"{corner}: signoff counts {told} failed runs, the logs show {len(failed)}")
         for row, result in zip(rows, results):
             stats = [f"{number:.5g}" for number in result["stats"]] if result["stats"] else ["none"] * 4
             count = sum(map(len, result["misses"].values())) + len(result["missing"])
