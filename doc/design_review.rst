@@ -3,10 +3,19 @@ Design review
 
 The plan was reviewed before design work by readers who hunted faults in ordinary operation, in limits and mode
 changes, and in the budgets. A second reading of the plan and the specification found two more cases (S1 and S2).
-The table keeps each fault with its failing case, its severity, the fix, and the test or run that covers it. Runs
-named "full run" are the sign-off run of the models configuration on the schematic, recorded in the README.
-Runs named "sizing runs" were hand ngspice runs of the ring with an ideal regulation loop, made while sizing and
-not kept.
+The table keeps each fault with its failing case, its severity, the fix, and the test or run that covers it.
+The first cut was then reviewed as netlists and waveforms, which found P1 to P6 in the second table.
+
+These runs are named in both tables:
+
+- full run: ``signoff run signoff/pearl.toml`` of 2026-12-25, made by ``.ci/run`` in a clean clone, with
+  pearl_core extracted from its drawn layout
+  (capacitance only) and every other cell from its schematic, recorded in the README.
+- first-cut run: ``signoff sim signoff/pearl.toml BENCH`` at the five corners on the circuits of the first cut,
+  with the present benches, on 2026-12-25.
+- tails bench: ``signoff sim benches/design.toml tails --schematic`` at the five corners, which probes the
+  devices inside the cells and therefore runs on the schematic.
+- sizing runs: hand ngspice runs of the ring with an ideal regulation loop, made while sizing and not kept.
 
 .. list-table::
    :header-rows: 1
@@ -25,19 +34,20 @@ not kept.
        vdd and vrep. The sizing runs gave a ratio of peak to DC swing of 0.46 to 0.56, not 0.65, so Vsw is 22/31 of vdd
        and vref 20/31 of vdd (see the design failures).
      - swing bench, rows swing, duty and divider, every corner, six seeds, both window ends. The full run gave
-       307.7 to 509.4 mV: the swing row is open at ff_hot and on the pending list.
+       279.7 to 460.8 mV, 18 of 1080 values below 300 mV at ss_hot and ss_cold: the swing row is open and on
+       the pending list.
    * - R2
      - Stage gain 2.2 to 2.7 at ss_cold with a short pair and Vsw of 0.36 V.
      - Misses stage_gain
-     - Pair 48u/0.15u, larger Vsw. Gain at balance is 3.79 to 4.32 at ss_cold in the full run,
-       and 3.09 to 3.41 at ss_hot.
+     - Pair 48u/0.15u, larger Vsw. Gain at balance is 3.90 to 4.39 at ss_cold in the full run, measured as
+       the ratio of adjacent stage outputs in the closed ring, and 3.15 to 3.48 at ss_hot.
      - gain bench, row stage_gain at ss_cold. The gain at ss_hot is printed by ``signoff sim`` and recorded in
        the datasheet.
    * - R3
      - Fine range of 2.2 put band 0 at 5 to 6.5 GHz, beyond the divider and buffer.
      - Misses divider and duty at the fast corners
-     - PMOS share near 0.35 of the rppd conductance at the top of the window. The fine range is 1.18 to 1.35
-       over corners in the full run, and band 0 at the top reaches 3.47 GHz at typical and 4.02 GHz at
+     - PMOS share near 0.35 of the rppd conductance at the top of the window. The fine range is 1.19 to 1.34
+       over corners in the full run, and band 0 at the top reaches 3.31 GHz at typical and 3.88 GHz at
        ff_cold.
      - swing bench in band 0 at the top of the window at ff_cold and ff_hot, where duty and divider are met
        in the full run; bands bench.
@@ -47,8 +57,8 @@ not kept.
      - The window was set from the measured load thresholds (vtp bench: 0.40 V tt, 0.48 V ss_cold, 0.40 V
        ss_hot, 0.39 V ff_cold, 0.29 V ff_hot). With the window at 0.50 to 0.95 V the tuning curve was convex
        and p_mid read 20 to 28%, so the window is 0.65 to 0.95 V, mid control 0.80 V.
-     - bands bench printing p_mid at every corner: 31.9 to 39.3% over corners, 34.7 to
-       36.0% at typical in the full run. The search row waits for the model
+     - bands bench printing p_mid at every corner: 32.2 to 39.7% over corners, 35.3 to
+       36.5% at typical in the full run. The search row waits for the model
        bench, which is on the pending list.
    * - R5
      - The model's conductance from the replica is the chord one, while the ring follows the incremental one.
@@ -63,9 +73,12 @@ not kept.
    * - R7
      - A gain-sized pair pushes C0 up and band 3 down to 1.95 GHz.
      - Misses function_tt
-     - Bank unit and a fixed cap are set from the sized pair. C0 is about 206 fF in band 0, unit 15 fF.
-     - vco bench, row function_tt: 2.537 GHz at typical in the full run; bands bench, band 3 at mid control
-       2.171 GHz (ss_hot) to 2.944 GHz (ff_cold).
+     - Bank unit and a fixed cap are set from the sized pair. C0 is about 206 fF in band 0, unit 15 fF. The
+       drawn core carries about 30 fF of wiring on each ring node and runs 12 to 13% slower than its
+       schematic. The bands still cover 2.3 to 2.7 GHz at every corner, so the fixed cap was not changed.
+     - vco bench, row function_tt: 2.483 GHz at typical in the full run; bands bench, band 3 at mid control
+       2.111 GHz (ss_hot) to 2.918 GHz (ff_cold), and the bands cover 1.589 to 2.804 GHz at ss_hot and
+       2.235 to 3.876 GHz at ff_cold.
    * - R8
      - Stepping vtune inside a transient made the replica re-settle for each point and the swing bench too long.
      - Costs CI time
@@ -76,13 +89,11 @@ not kept.
    * - R9
      - The kick could end before the tails had gain.
      - Blocks start-up at that corner
-     - The one-shot releases the kick 22.4 to 35.2 ns after enable (startup bench, ``signoff sim`` at
-       each corner). The loop's unity gain is 23 to 33 MHz at ss_hot and up to 166 MHz at ff_cold (loop bench,
-       ``signoff sim`` at each corner), and vbn settles at least 3.2 ns before the kick falls.
-       A full run first showed the kick falling 1.6 ns before vbn settled at ff_hot, so the one-shot was
-       lengthened (see the design failures).
-     - startup bench at every corner, row startup, printing kick_margin_ns: 3.2 ns at ff_hot to 24.7 ns at
-       ss_cold in the full run, t_full 23.1 to 36.4 ns. Loop bench, row replica_pm: 71.6 degrees or more.
+     - The one-shot releases the kick 26 to 40 ns after enable. The loop's unity gain is 50 to 162 MHz over
+       corners (loop bench, full run), and vbn rises from vss with at most 2.9% of overshoot (P1).
+     - startup bench at every corner, rows startup and kick_margin: the kick falls 13.8 ns (ss_cold) to
+       24.8 ns after vbn has settled in the full run, t_full 26.4 to 41.5 ns. Loop bench, row replica_pm:
+       65.5 degrees or more.
    * - S1
      - The start-up figure could be met by the kick's latched state before the ring oscillates.
      - Hides a late start
@@ -95,3 +106,76 @@ not kept.
      - pearl_search takes en and reset, stays idle with done low while en is low, and starts its first window
        a fixed time after en rises.
      - The search logic comes later; the rule and the test of both orders are on the pending list.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and what it showed
+   * - P1
+     - The amplifier's first stage was parked low while disabled, so at enable its output PMOS drove vbn
+       towards vdd and the loop slewed back through the class-A sink. The ring oscillated under the kick at
+       ff_cold and the supply current surged.
+     - Start-up margin, wrong edges on div_out
+     - first is parked at vdd, so the output device is off and vbn rises from vss through the Miller
+       capacitor. The amplifier's header switch went, since nothing flows with the tail current off.
+     - startup bench, which prints kick_toggles, vbn_peak_ratio, idd_peak_ma (the 5 ns mean of the supply
+       current) and kick_margin_ns; rows kick_still and kick_margin of the project's own. First-cut run:
+       vbn peaked at 1.12 (ss_hot) to 2.01 (ff_cold) times its settled value, 19 to 52 toggles under the kick
+       at ff_cold, 9.7 mA of peak against 6.9 mA settled at ff_cold. Full run: vbn peaks at 1.005 to 1.029
+       times its settled value, no toggle at any corner, 8.6 mA of peak against 7.5 mA settled at ff_hot (the
+       ring's start after the kick), kick margin 13.8 ns or more.
+   * - P2
+     - Tails at the edge of triode at the slow corners, with the replica's tail at another Vds than the
+       ring's.
+     - The replica's tracking, the loop's bandwidth, the swing row
+     - Tails of 120u/0.4u in the ring and 60u/0.4u in the replica. The 2.5 pF of tail gates on vbn then needed
+       a new compensation: input pair 4u/1.25u, Miller capacitor 1.2 pF, first-stage tail of 4 units and an
+       output device matched to its mirror (see the design failures).
+     - tails bench, which prints Vds less Vdsat of a ring tail and of the replica tail, the ring's tail
+       current over twice the replica's, vsense less vref and the input device's headroom. First cut: ring
+       tail -183 to +103 mV, replica tail -182 to +57 mV, current ratio 0.926 to 1.106. Now: ring tail 43 to
+       262 mV, replica tail 46 to 199 mV, ratio 0.939 to 1.056, vsense within 1.9 mV of vref. Loop bench in
+       the full run: unity gain 50 to 53 MHz at ss_hot (23 to 33 MHz in the first cut), phase margin 65.5 to
+       90 degrees. Swing bench without mismatch at ss_hot: 292 to 347 mV against 315 to 361 mV in the first cut,
+       so the wider tails did not widen the window. The full run gives 279.7 to 460.8 mV with mismatch (the
+       first cut gave 307.7 to 509.4 mV), and ``make mc`` of 2026-12-26, 30 samples at tt, ff_hot, ss_hot and
+       ss_cold with the core extracted, gives 275.1 to 453.2 mV.
+   * - P3
+     - The kick's one-shot discharged through its own 140u rppd and did not re-arm after a short low on en.
+     - The enable sequence on every re-enable
+     - A 2u/0.13u NMOS empties the delay capacitor whenever en is low.
+     - startup bench, second run: en low from 60 to 80 ns, then high, judged by rows startup, kick_margin and
+       kick_still. First-cut run: the kick fell 2.4 to 14 ns before vbn had settled on the re-enable, at every
+       corner. Full run: the re-enable gives the same t_full as the first enable, and the kick falls 16.7 ns
+       or more after vbn has settled.
+   * - P4
+     - Nodes held by leakage alone while en is low, hidden by ``rshunt=1e12`` in the options.
+     - An undefined state at enable
+     - Minimum NMOS switches park the buffer's four AC-coupled gates, and through their rppd the preamplifier
+       outputs, at vss, and the latch's shared header and footer are held off. rshunt is gone from
+       [spice] and from every deck. The sources of stacks whose bottom device is off (the pair's tail nodes,
+       the amplifier's tail) are left to their devices, as in any CMOS stack.
+     - idle bench, row idle_current of the project's own: with en low the buffer's gates sat at 0.08 V at
+       ss_cold in the first cut and sit at 0 V now. The idle current is 0.001 uA (ss_cold) to 16.3 uA
+       (ff_hot) in the full run. Three seeds each of the first cut's swing bench at ss_cold and ss_hot without
+       rshunt did start after gmin stepping, so the original failure was not reproduced.
+   * - P5
+     - The buffer, its dummy and the TSPC were written by a generator from a sizes file.
+     - Style
+     - pearl_buf, pearl_bufdummy and pearl_tspc are xschem sources edited as schematics. The bank keeps a short
+       self-contained generator, xschem/pearl_bank.py, beside its output.
+     - Reading the tree. A test checks that the bank's schematic equals its generator's output.
+   * - P6
+     - CI did not print the pending list.
+     - Unbuilt parts invisible in CI
+     - .ci/run prints signoff/pending before the checks.
+     - The CI log.
+

@@ -12,7 +12,7 @@ clock and a TSPC divide-by-8.
                                                           ▼
  vctrl ─┬─► pearl_replica ──vrep──► pearl_amp ──► vbn ──► tails of all stages
         │                                                 │
-        └─► pearl_ring: 3 × pearl_stage (pair, tail, 2 loads, 2 banks) ◄── band[2:0]
+        └─► pearl_ring: pearl_core, drawn (3 × pair, tail, 2 loads, 2 banks) ◄── band[2:0]
                   │ stage 3 outputs
                   ▼
             pearl_buf ──► clk_out ──► pearl_div8 (3 × pearl_tspc) ──► div_out
@@ -20,30 +20,38 @@ clock and a TSPC divide-by-8.
 
 ## Results
 
-The figures below come from the schematic (every leaf cell netlisted from xschem, estimated wire loads on the
-ring nodes, no layout extracted), in the full run `signoff run signoff/pearl.toml` of 2026-12-25, verdict
-SIGNOFF OPEN. That run took 14 minutes on 8 cores; CI's whole `.ci/run` takes about 15 minutes. Rows whose
-about text names the extracted core are still measured on the schematic, as the Status column says. Every
-row that is missed or not measured is on the list in signoff/pending with its reason: the swing row misses its
-upper limit at ff_hot, and the model, search, logic and flow rows wait for parts that are not built yet.
+The figures below come from the full run `signoff run signoff/pearl.toml` of 2026-12-25, made by `.ci/run` in a
+clean clone, verdict SIGNOFF OPEN, with the ring core extracted from its drawn layout (capacitance only) and
+every other cell from its schematic. Every row that is missed or not measured is on the list in signoff/pending
+with its reason: the swing row misses its lower limit at ss_hot and ss_cold, and the model, search, logic and
+flow rows wait for parts that are not built yet.
+
+CI runs two more configurations. `signoff run signoff/pearl_core.toml` signs off the drawn core alone: zero DRC
+errors, an LVS match and core_function 2.481 GHz on the extracted core, SIGNOFF PASS. `signoff run
+signoff/pearl_crossings.toml` holds two cases that the crossing corners showed, the loop with wcs passives under
+ff MOS (phase margin 64.7 degrees, at least 60) and the kick with bcs passives under ss MOS (kick margin 7.3 ns,
+at least 5), SIGNOFF PASS. CI's whole `.ci/run` takes CI_TIME on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole IP from enable, middle band 3 at mid control: VCO frequency (transistors) | at least 2.3, at most 2.7 | 2.5373 | GHz | tt | 2.5373 | 2.5373 | met on the schematic |
-| whole IP from enable, band 3 at mid control: VCO frequency over divided frequency (transistors) | at least 7.98, at most 8.02 | 8.0002 |  | ff_hot | 7.9999 | 8.0002 | met on the schematic |
-| enable to 90% of the settled peak differential swing, replica loop included, band 7 at the bottom of the fine range (transistors) | at most 50 | 36.37 | ns | ss_hot | 23.071 | 36.37 | met on the schematic |
-| small-signal gain of each ring stage at balance, over the fine range (transistors) | at least 3 | 3.7947 |  | ss_cold | 3.7947 | 4.3209 | met on the schematic |
-| replica-bias loop phase margin at both ends of the fine range (transistors) | at least 60 | 71.597 | deg | ff_cold | 71.597 | 88.27 | met on the schematic |
-| lower edge of the contiguous range that the bands cover together (extracted core) | at most 2.3 | 2.2037 | GHz | ff_hot | 1.5861 | 2.2037 | met on the schematic |
-| upper edge of the contiguous range that the bands cover together (extracted core) | at least 2.7 | 2.9521 | GHz | ss_hot | 2.9521 | 4.0243 | met on the schematic |
-| overlap of each adjacent band pair, as a share of the smaller fine range (transistors) | at least 30 | 67.269 | % | ff_hot | 67.269 | 84.111 | met on the schematic |
-| peak differential swing, the largest \|outp - outn\| of each stage, every band at mid control and bands 0 and 7 at the ends of the fine range (transistors, mismatch) | at least 300, at most 500 | 509.43 | mV | ff_hot sample 3 | 307.69 | 509.43 | missed on the schematic |
-| CML-to-CMOS buffer output duty cycle, every band at mid control and bands 0 and 7 at the ends of the fine range (transistors, mismatch) | at least 45, at most 55 | 47.161 | % | ss_cold sample 6 | 47.161 | 52.676 | met on the schematic |
-| VCO frequency over divided frequency, every band at mid control and bands 0 and 7 at the ends of the fine range (transistors, mismatch) | at least 7.98, at most 8.02 | 7.9935 |  | ss_cold sample 4 | 7.9935 | 8.0013 | met on the schematic |
-| supply power of the whole IP at the top of the fine range in band 0 (transistors) | at most 11 | 8.9523 | mW | tt | 8.9523 | 8.9523 | met on the schematic |
-| frequency change per 100 mV of supply, band 3 at mid control (transistors) | at most 1 | 0.90699 | %/100mV | tt | 0.90699 | 0.90699 | met on the schematic (stretch) |
-| phase noise at 1 MHz offset, estimated from the stages' .noise (reported, not bound) | no limit |  | dBc/Hz |  |  |  | not measured (stretch) |
-| real-number model frequency against the transistors, every band at mid control and bands 0 and 7 at the ends of the fine range (model) | at most 3 |  | % |  |  |  | not measured |
+| whole IP from enable, middle band 3 at mid control: VCO frequency | at least 2.3, at most 2.7 | 2.4834 | GHz | tt | 2.4834 | 2.4834 | met, extracted core |
+| whole IP from enable, band 3 at mid control: VCO frequency over divided frequency | at least 7.98, at most 8.02 | 7.9997 |  | ss_cold | 7.9997 | 8.0000 | met, extracted core |
+| enable to 90% of the settled peak differential swing, band 7 at the bottom of the fine range, from enable and after 20 ns low | at most 50 | 41.48 | ns | ss_hot | 26.44 | 41.48 | met, extracted core |
+| small-signal gain of each ring stage at balance, over the fine range | at least 3 | 3.903 |  | ss_cold | 3.903 | 4.395 | met, extracted core |
+| replica-bias loop phase margin at both ends of the fine range | at least 60 | 65.51 | deg | ff_cold | 65.51 | 90.08 | met, extracted core |
+| lower edge of the contiguous range that the bands cover together | at most 2.3 | 2.235 | GHz | ff_cold | 1.589 | 2.235 | met, extracted core |
+| upper edge of the contiguous range that the bands cover together | at least 2.7 | 2.804 | GHz | ss_hot | 2.804 | 3.876 | met, extracted core |
+| overlap of each adjacent band pair, as a share of the smaller fine range | at least 30 | 73.99 | % | ff_hot | 73.99 | 85.51 | met, extracted core |
+| peak differential swing, every band at mid control and bands 0 and 7 at the ends of the fine range (mismatch) | at least 300, at most 500 | 279.7 | mV | ss_hot sample 6 | 279.7 | 460.8 | missed, extracted core |
+| CML-to-CMOS buffer output duty cycle, same settings (mismatch) | at least 45, at most 55 | 51.62 | % | ss_cold | 48.90 | 51.62 | met, extracted core |
+| VCO frequency over divided frequency, same settings (mismatch) | at least 7.98, at most 8.02 | 8.0024 |  | ss_hot | 7.9976 | 8.0024 | met, extracted core |
+| supply power of the whole IP at the top of the fine range in band 0 | at most 11 | 9.023 | mW | tt | 9.023 | 9.023 | met, extracted core |
+| frequency change per 100 mV of supply, band 3 at mid control | at most 1 | 0.941 | %/100mV | tt | 0.941 | 0.941 | met, extracted core (stretch) |
+| kick release after vbn has settled within 10%, from enable and after 20 ns low (project's own) | at least 5 | 13.84 | ns | ss_cold | 13.84 | 24.77 | met, extracted core |
+| ring stage toggles while the kick holds the ring (project's own) | at most 0 | 0 |  | every corner | 0 | 0 | met, extracted core |
+| supply current with en low (project's own) | at most 25 | 16.31 | uA | ff_hot | 0.001 | 16.31 | met, extracted core |
+| phase noise at 1 MHz offset, estimated from the stages' .noise | no limit |  | dBc/Hz |  |  |  | not measured (stretch) |
+| real-number model frequency against the transistors | at most 3 |  | % |  |  |  | not measured |
 | 2.5 GHz from the nearer end of the chosen band's fine range after the search (model with logic) | at least 10 |  | % |  |  |  | not measured |
 | failed checks of the self-checking search bench around the model (Icarus) | at most 0 |  |  |  |  |  | not measured |
 | outputs still unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
@@ -51,7 +59,11 @@ upper limit at ff_hot, and the model, search, logic and flow rows wait for parts
 | worst hold slack of the routed search logic at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the search logic | at most 0 |  |  |  |  |  | not measured |
 
-The PEARL datasheet, section Results, gives the figures per corner and the tuning curves.
+The PEARL datasheet, section Results, gives the figures per corner, the tuning curves, the layout and the
+schematic against the extracted core. The crossing corners and a 30-seed mismatch run are recorded in
+doc/crossings.md and doc/mismatch.md: no row is missed at the crossings (`make crossings` of 2026-12-25), and with
+30 samples (`make mc` of 2026-12-26, extracted core) the swing falls to 275.1 mV at ss_hot while duty cycle and
+ratio stay inside their rows, the duty cycle down to 45.95% at ss_cold.
 
 ## Use
 
@@ -59,9 +71,20 @@ Run the main job, the whole IP from enable in band 3 at mid control at the typic
 
     make sim BENCH=vco CORNER=tt
 
-Run the project's tests and the whole sign-off, as CI does:
+Draw the ring core into build/layout/pearl_core.gds:
+
+    make layout
+
+Run the project's tests, the project's own layout rules on the core and the whole sign-off of every
+configuration in signoff/, as CI does:
 
     make test
+
+Run the benches at the crossing corners, or the swing bench with 30 mismatch seeds at four corners. Both take
+long, stay outside CI and rewrite doc/crossings.md and doc/mismatch.md (JOBS sets the cores):
+
+    make crossings JOBS=8
+    make mc JOBS=8
 
 ## Ports
 
@@ -76,8 +99,9 @@ Run the project's tests and the whole sign-off, as CI does:
 
 ## Tools
 
-The project needs ngspice, xschem, the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), GNU make,
-Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off command that judges the benches against the
+The project needs ngspice, xschem, KLayout with its Python module (for /usr/bin/python3 and for $PYTHON_EXE,
+default /opt/eda/bin/python3), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), GNU make, Python 3 with
+numpy, pytest and matplotlib, and `signoff`, the sign-off command that judges the benches against the
 specification's limits. `.ci/run` installs the Debian packages that are missing and runs `make test`.
 Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in
 signoff/pending, which CI prints.
@@ -86,10 +110,11 @@ signoff/pending, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells |
-| spice/ | stage, replica, ring, divider and whole IP |
-| benches/ | ngspice testbenches and the scripts that measure their waveforms |
-| tools/ | waveform measurement, the schematic generators of the bank and the output cells, the datasheet plot |
+| xschem/ | leaf cells, and the generator of the regular bank beside it |
+| spice/ | stage, ring core, replica, ring, divider and whole IP |
+| benches/ | ngspice testbenches, the scripts that measure their waveforms, the crossing-corner and design-run configurations |
+| layout/ | the KLayout script of the ring core and the script that draws its picture |
+| tools/ | waveform measurement, the own layout rules, the crossing and mismatch summaries, the datasheet plot |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | tests of the scripts and generators, test cases, planted faults |
 | doc/ | datasheet, design review, design failures |

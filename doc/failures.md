@@ -32,8 +32,10 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Fix: Vsw is 22/31 of vdd (0.71 vdd), set by a reference divider of 31 rppd units. A smaller spread needs a
   swing reference that depends less on the supply, or less offset in the replica amplifier. A larger input
   pair (8u/1u) halved the offset but cut the phase margin at ff_cold to 56 deg, so it was not kept.
-- Still open: in the full run the smallest swing is 308 mV at ss_hot and the largest 509 mV at ff_hot (band 0,
-  top of the window), 6 of 1080 values above 500 mV, all at ff_hot. Three attempts are recorded: the share of
+- Still open: the first cut's full run gave 308 mV at ss_hot to 509 mV at ff_hot (band 0, top of the window),
+  6 of 1080 values above 500 mV. After the repairs of the first cut's review and with the core extracted, the
+  full run gives 279.7 mV at ss_hot (band 7, top of the window) to 460.8 mV at ff_cold, 18 of 1080 values below
+  300 mV at ss_hot and ss_cold, so the spread now sits lower in the window. Three attempts are recorded: the share of
   vdd (0.70, 0.727 and 22/31), the larger amplifier pair above, and a swing made less dependent on the supply.
   For the last, the reference divider was set to 3/4 of vdd and a 5u/1u NMOS copy of the current reference's
   diode sank current from vref, so that Vsw = vdd/2 plus a fixed drop. DC runs of pearl_bias alone gave a target
@@ -153,7 +155,7 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   node's pole. Its larger Vsg pulled first down until the input pair left saturation, and the current density
   no longer matched the mirror's.
 - Fix: the output device is 64u/0.3u again at 16 units, eight times the mirror device at eight times its
-  current. vsense is within 1.6 mV of vref at every corner and the input device keeps 73 mV of margin at
+  current. vsense is within 1.9 mV of vref at every corner and the input device keeps 71 mV of margin at
   ss_hot. The tails bench prints both, so a sizing that starves the first stage is seen at once.
 
 ## Loop and kick at the crossing corners
@@ -165,7 +167,8 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Fix: the amplifier's input pair is 4u/1.25u instead of 4u/1u, and the one-shot's rppd is 160u instead of
   140u. A 4u/1.5u pair gave 66 degrees or more but only 43 MHz of unity gain at ss_hot and a kick margin of
   2.2 ns at the ss and bcs crossing. Six tail units on a 4u/1.5u pair left that kick margin at 3.1 ns. The
-  slow, hot start-up then takes about 41 ns against the limit of 50 ns.
+  slow, hot start-up then takes about 41 ns against the limit of 50 ns. Both cases are kept as rows of the
+  project's own, crossing_pm and crossing_kick, in the configuration signoff/pearl_crossings.toml, which CI runs.
 
 
 ## Bench windows that began before the ring had started
