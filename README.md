@@ -30,7 +30,7 @@ CI runs two more configurations. `signoff run signoff/pearl_core.toml` signs off
 errors, an LVS match and core_function 2.481 GHz on the extracted core, SIGNOFF PASS. `signoff run
 signoff/pearl_crossings.toml` holds two cases that the crossing corners showed, the loop with wcs passives under
 ff MOS (phase margin 64.7 degrees, at least 60) and the kick with bcs passives under ss MOS (kick margin 7.3 ns,
-at least 5), SIGNOFF PASS. CI's whole `.ci/run` takes CI_TIME on 8 cores.
+at least 5), SIGNOFF PASS. CI's whole `.ci/run` took 1507 s (25 minutes) on 8 cores in a clean clone on 2026-12-26.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
