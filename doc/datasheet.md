@@ -45,7 +45,7 @@ The junction temperature range is -40 to 105 C.
 | Device | Size | Reason |
 |---|---|---|
 | Pair | 48u/0.15u, 8 fingers | stage gain above 3.5 at ss_cold |
-| Tail | 120u/0.4u, 20 fingers | saturated with 43 mV or more at the slow corners, so the ring follows the replica |
+| Tail | 120u/0.4u, 20 fingers | saturated with 43 mV or more at the slow corners, so the ring follows the replica (tails bench, schematic) |
 | Load rppd | 1u × 3u, about 850 Ω | the linear part of the load |
 | Load PMOS | 10u/0.3u, 4 fingers | fine range near 1.3 |
 | Bank unit | cap_cmim 3.2u × 3.2u, about 15 fF, switch 2u/0.13u | band step near 7% |
@@ -53,7 +53,7 @@ The junction temperature range is -40 to 105 C.
 | Replica | half of a fully switched side, tail 60u/0.4u | low level of the ring |
 | Swing reference | 31 rppd units of 2u × 16u, vref at 20/31 of vdd | Vsw = 22/31 of vdd, units wide for matching |
 | Amplifier | input 4u/1.25u, output 64u/0.3u, Miller 1.2 pF with 2 kΩ | phase margin above 60 degrees with 2.5 pF of tail gates on vbn |
-| Kick one-shot | rppd 0.5u × 160u, cap_cmim 18u × 18u, reset switch 2u/0.13u | kick falls 26 to 40 ns after en, at least 13 ns after vbn has settled |
+| Kick one-shot | rppd 0.5u × 160u, cap_cmim 18u × 18u, reset switch 2u/0.13u | kick falls 26 to 40 ns after en, at least 13 ns after vbn has settled (startup bench of the full run, extracted core) |
 | clk_out driver | NMOS 5u, PMOS 9u, 2 fingers each | PMOS 1.8 times the NMOS centres the duty cycle |
 
 ## Results

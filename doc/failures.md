@@ -170,7 +170,6 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   slow, hot start-up then takes about 41 ns against the limit of 50 ns. Both cases are kept as rows of the
   project's own, crossing_pm and crossing_kick, in the configuration signoff/pearl_crossings.toml, which CI runs.
 
-
 ## Bench windows that began before the ring had started
 - Seen: a clean-clone CI run after the one-shot grew to 160u: divider 8.085 at ss_cold sample 6, in the first
   window of band 0 at the top of the window, where clk_out began to toggle only at 47 ns.
