@@ -9,7 +9,9 @@ ren enable en 1k
 cen en 0 10f
 
 * FINE CONTROL, held at vtune below vdd behind the loop filter
-vfine fine 0 {vdd + push - vtune}
+* With referred = 0 it stays at vdd - vtune from ground while the supply is pushed.
+.param referred = 1
+vfine fine 0 {vdd + referred * push - vtune}
 rfine fine vctrl 2k
 cfine vctrl 0 10p
 

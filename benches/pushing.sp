@@ -1,4 +1,4 @@
-PEARL supply pushing, band 3 at mid control, vdd 50 mV up and down
+PEARL supply pushing, band 3 at mid control, vdd 50 mV up and down with the control referred to vdd and to ground
 
 .include $ROOT/spice/pearl_stage.spice
 .include $ROOT/spice/pearl_core.spice
@@ -23,6 +23,15 @@ foreach step 0.05 0 -0.05
   reset
   tran 10p 78n 53n 10p
   wrdata pushing_$step v(clk_out)
+  destroy all
+end
+
+alterparam referred = 0
+foreach step 0.05 -0.05
+  alterparam push = $step
+  reset
+  tran 10p 78n 53n 10p
+  wrdata pushing_ground_$step v(clk_out)
   destroy all
 end
 .endc

@@ -31,10 +31,10 @@ def test_garbled_or_empty_table_fails(tmp_path, text):
         plot_bands.main([str(tmp_path / "x.png"), f"tt={t}"])
 
 
-def test_missing_table_or_typical_fails(tmp_path):
+def test_missing_table_or_too_many_corners_fails(tmp_path):
     with pytest.raises(SystemExit):
         plot_bands.main([str(tmp_path / "x.png"), f"tt={tmp_path / 'none.table'}"])
     t = tmp_path / "bands.table"
     t.write_text("3 0.8 2.5\n")
     with pytest.raises(SystemExit):
-        plot_bands.main([str(tmp_path / "x.png"), f"ss_hot={t}"])
+        plot_bands.main([str(tmp_path / "x.png")] + [f"c{number}={t}" for number in range(6)])

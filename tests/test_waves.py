@@ -78,6 +78,13 @@ def test_pushing_over_nominal(tmp_path, capsys, order):
     assert result["push_pct"] == [pytest.approx(5, rel=1e-2)]
 
 
+def test_pushing_under_its_own_name(tmp_path, capsys):
+    time = np.arange(0, 8e-9, STEP)
+    paths = [table(tmp_path / f"{freq}.txt", time, {"clk": square(time, freq, 50)}) for freq in (2.6e9, 2.5e9, 2.4e9)]
+    result = figures(capsys, "push", *paths, "--name", "push_ground_pct", "--signal", "clk", "--level", 0.6)
+    assert result == {"push_ground_pct": [pytest.approx(8, rel=1e-2)]}
+
+
 def test_pushing_needs_every_file(tmp_path, capsys):
     time = np.arange(0, 8e-9, STEP)
     path = table(tmp_path / "w.txt", time, {"clk": square(time, 2.5e9, 50)})

@@ -2,9 +2,9 @@
 """Plot the tuning curves of the bands bench for the datasheet.
 
 Reads the bands.table files that benches/bands.sh writes (one line a setting: band, vtune, frequency in GHz)
-and draws doc/bands.png: on the left every band at typical, on the right band 3 at every corner.
+and draws doc/bands.png: every band at each corner, one panel a corner, and band 3 at every corner in the last.
 
-    plot_bands.py OUT.png CORNER=TABLE [CORNER=TABLE ...]     (tt must be among them)
+    plot_bands.py OUT.png CORNER=TABLE [CORNER=TABLE ...]     (at most five corners)
 """
 import sys
 
@@ -30,22 +30,27 @@ def main(argv):
         tables = {c: read_table(p) for c, p in (a.split("=", 1) for a in argv[1:])}
     except WaveError as error:
         raise SystemExit(str(error))
-    if "tt" not in tables:
-        raise SystemExit("the typical corner tt is needed")
-    fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
-    for band, points in sorted(tables["tt"].items()):
-        left.plot(*zip(*points), marker="o", ms=3, label=f"band {band}")
-    left.set_title("All bands at tt")
+    if len(tables) > 5:
+        raise SystemExit("at most five corners fit the plot")
+    fig, axes = plt.subplots(2, 3, figsize=(10, 6), dpi=100, sharex=True, sharey=True)
+    panels = list(axes.flat)
+    for ax, (corner, curves) in zip(panels, tables.items()):
+        for band, points in sorted(curves.items()):
+            ax.plot(*zip(*points), marker="o", ms=3, label=f"band {band}")
+        ax.set_title(f"Every band at {corner}", fontsize=9)
     for corner, curves in tables.items():
         if 3 in curves:
-            right.plot(*zip(*curves[3]), marker="o", ms=3, label=corner)
-    right.set_title("Band 3 at every corner")
-    for ax in (left, right):
+            panels[-1].plot(*zip(*curves[3]), marker="o", ms=3, label=corner)
+    panels[-1].set_title("Band 3 at every corner", fontsize=9)
+    for ax in panels:
         ax.axhline(2.5, color="grey", lw=0.8, ls="--")
-        ax.set_xlabel("vtune = vdd - vctrl (V)")
-        ax.set_ylabel("f VCO (GHz)")
         ax.grid(alpha=0.3)
-        ax.legend(fontsize=6, ncol=2)
+        if ax.lines[1:]:
+            ax.legend(fontsize=6, ncol=2)
+    for ax in axes[1]:
+        ax.set_xlabel("vtune = vdd - vctrl (V)")
+    for ax in axes[:, 0]:
+        ax.set_ylabel("f VCO (GHz)")
     fig.tight_layout()
     fig.savefig(argv[0])
 

@@ -253,9 +253,9 @@ def startup(waves, en, kick, level, pairs, vbn=None, supply=None, settle=20e-9):
     return figures
 
 
-def pushing(paths, signal, level, start, stop):
+def pushing(paths, signal, level, start, stop, name="push_pct"):
     high, nominal, low = (frequency(read(path).window(start, stop), signal, level) for path in paths)
-    return [("push_pct", 100 * abs(high - low) / nominal)]
+    return [(name, 100 * abs(high - low) / nominal)]
 
 
 def read_bands(path):
@@ -375,6 +375,7 @@ def parser():
     sub.add_argument("high")
     sub.add_argument("nominal")
     sub.add_argument("low")
+    sub.add_argument("--name", default="push_pct")
     sub.add_argument("--from", dest="start", type=float)
     sub.add_argument("--to", dest="stop", type=float)
     sub.add_argument("--signal", required=True)
@@ -389,7 +390,8 @@ def figures(args):
     if args.command == "bands":
         return bands(args.table)
     if args.command == "push":
-        return pushing((args.high, args.nominal, args.low), args.signal, args.level, args.start, args.stop)
+        return pushing((args.high, args.nominal, args.low), args.signal, args.level, args.start, args.stop,
+                       args.name)
     waves = read(args.file)
     if args.start is not None or args.stop is not None:
         waves = waves.window(args.start, args.stop)

@@ -1,0 +1,6 @@
+#!/bin/sh
+set -e
+/usr/bin/python3 tools/phase_noise.py "$SIGNOFF_DIR/isf.txt" --stage "$SIGNOFF_DIR/stage.txt" \
+    --rppd "$SIGNOFF_DIR/rppd.txt" --temp "$SIGNOFF_TEMP" --node "v(xvco.o1p)" "v(xvco.o1n)" \
+    --input "v(xvco.o3n)" "v(xvco.o3p)" --current "i(vsupply)" --vdd "v(vdd)" \
+    --first 58.003e-9 --spacing 2.9363e-9 --count 24 --charge 1e-15
