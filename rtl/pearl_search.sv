@@ -1,7 +1,7 @@
 // Band search of the PEARL VCO: counts divided VCO cycles against the reference and picks the band.
 module pearl_search #(
-    parameter int START_CYCLES  = 16,   // 102.4 ns from en, twice the VCO's start-up limit
-    parameter int GAP_CYCLES    = 2,    // settling after each band change
+    parameter int START_CYCLES  = 16,   // 102.4 ns before the first window, twice the VCO's start-up limit
+    parameter int GAP_CYCLES    = 2,    // 12.8 ns of settling after each band change
     parameter int WINDOW_CYCLES = 128,
     parameter int TARGET        = 256   // div_out cycles in a window at 2.5 GHz
 ) (
@@ -13,8 +13,9 @@ module pearl_search #(
     output logic       done
 );
 
-    localparam int COUNT_BITS = 10;     // up to 10 GHz at the VCO
-    localparam int TIMER_BITS = $clog2(WINDOW_CYCLES + START_CYCLES + 1);
+    localparam int COUNT_BITS  = 10;    // up to 10 GHz at the VCO
+    localparam int SYNC_CYCLES = 2;     // age of the sampled count
+    localparam int TIMER_BITS  = $clog2(WINDOW_CYCLES + START_CYCLES + GAP_CYCLES + SYNC_CYCLES + 1);
 
     typedef logic [COUNT_BITS-1:0] count_t;
 
@@ -39,11 +40,21 @@ module pearl_search #(
         end
 
     // SYNCHRONISERS
+    // The bits of div_gray must reach gray_meta within one div_out period of each other, so this crossing
+    // takes a maximum-delay constraint rather than a false path. A drop of en shorter than two ref_clk
+    // cycles may go unseen and then does not repeat the search.
+    logic   ref_rst_meta, ref_rst_n;
     logic   en_meta, en_sync;
     count_t gray_meta, gray_sync;
 
     always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
+        if (!rst_n)
+            {ref_rst_n, ref_rst_meta} <= 2'b00;
+        else
+            {ref_rst_n, ref_rst_meta} <= {ref_rst_meta, 1'b1};
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
             {en_sync, en_meta} <= 2'b00;
             gray_meta <= '0;
             gray_sync <= '0;
@@ -65,6 +76,8 @@ module pearl_search #(
     assign position = gray_to_binary(gray_sync);
 
     // SEARCH
+    // position is SYNC_CYCLES old, so every settling time is lengthened by as much to keep the band
+    // change out of the window.
     typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DECIDE} state_t;
 
     state_t                state;
@@ -90,8 +103,8 @@ module pearl_search #(
     logic [2:0] kept;
     assign kept = (counts[band] > count_t'(TARGET)) ? band : band & ~(3'b001 << trial);
 
-    always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
             state <= IDLE;
             timer <= '0;
             trial <= 2'd2;
@@ -110,7 +123,7 @@ module pearl_search #(
                 IDLE:
                     if (!done) begin
                         state <= SETTLE;
-                        timer <= TIMER_BITS'(START_CYCLES - 1);
+                        timer <= TIMER_BITS'(START_CYCLES + SYNC_CYCLES - 1);
                         trial <= 2'd2;
                         counted <= '0;
                         band <= 3'b100;
@@ -136,7 +149,7 @@ module pearl_search #(
 
                 DECIDE: begin
                     state <= SETTLE;
-                    timer <= TIMER_BITS'(GAP_CYCLES - 1);
+                    timer <= TIMER_BITS'(GAP_CYCLES + SYNC_CYCLES - 1);
                     case (trial)
                         2'd2, 2'd1: begin
                             trial <= trial - 2'd1;
