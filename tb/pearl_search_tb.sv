@@ -44,10 +44,10 @@ module pearl_search_tb;
         $display("cases: %0d directed searches, longest %0.1f ns to done", cases.cases, cases.longest_ns);
         $display("model points within the count resolution: %0d",
                  tt.near + ss_cold.near + ss_hot.near + ff_cold.near + ff_hot.near);
-        $display("logic.checks = %0d", checks);
-        $display("logic.failures = %0d", failures);
-        $display("logic.reset_samples = %0d", samples);
-        $display("logic.unknown_outputs = %0d", unknowns);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("reset_samples = %0d", samples);
+        $display("unknown_outputs = %0d", unknowns);
         $finish;
     end
 

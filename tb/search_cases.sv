@@ -8,7 +8,7 @@ module search_cases (
     import search_reference::*;
 
     localparam real WINDOW_PS      = REF_PERIOD_PS * WINDOW_CYCLES;
-    localparam real START_PS       = 40000.0;   // start-up of the stand-in VCO, as in the model
+    localparam real START_PS       = 50000.0;   // start-up of the stand-in VCO, at its limit
     localparam int  TIMEOUT_CYCLES = 1600;      // 10.24 us, about three searches
     localparam int  HOLD_CYCLES    = 50;
 

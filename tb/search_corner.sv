@@ -10,12 +10,12 @@ module search_corner #(
 
     import search_reference::*;
 
-    localparam PARAMS         = {PARAMS_DIR, "/", CORNER, ".txt"};
-    localparam int    POINTS         = 7;       // vtune 0.65 to 0.95 V
-    localparam int    TIMEOUT_CYCLES = 1600;
-    localparam int    START_CYCLES   = 25;      // 160 ns, past the VCO's start-up
-    localparam int    SETTLE_CYCLES  = 4;
-    localparam int    RESOLUTION     = 2;       // counts, one for each end of a window
+    localparam     PARAMS         = {PARAMS_DIR, "/", CORNER, ".txt"};
+    localparam int POINTS         = 7;          // vtune 0.65 to 0.95 V
+    localparam int TIMEOUT_CYCLES = 1600;
+    localparam int START_CYCLES   = 25;         // 160 ns, past the VCO's start-up
+    localparam int SETTLE_CYCLES  = 4;
+    localparam int RESOLUTION     = 2;          // counts
 
     real        vctrl = 0.0;
     logic       rst_n = 1'b1;
@@ -59,7 +59,6 @@ module search_corner #(
     endtask
 
     // FULL SWEEP
-    // Every band is counted over 128 reference cycles, the same window as the search.
     task automatic sweep(output band_counts_t counts);
         int first;
         sweep_en = 1'b1;
@@ -91,7 +90,7 @@ module search_corner #(
         logic [7:0]   chosen;
         real          vtune;
         string        text;
-        int           slack;
+        bit           agree, close;
 
         chosen = '0;
 
@@ -117,19 +116,17 @@ module search_corner #(
             for (int code = 0; code < 8; code++)
                 text = {text, $sformatf(" %0d", counts[code])};
 
-            // A choice that differs passes only when the two codes lie within the resolution of the counts.
-            if (done === 1'b1 && band === expected) begin
-                check(1'b1, "");
-                $display("%s vtune %0.2f: band %0d, sweep %0d, counts%s", CORNER, vtune, band, expected, text);
-            end else if (done === 1'b1 && !$isunknown(band) && (band == expected + 3'd1 || band + 3'd1 == expected)
-                         && distance(counts[band]) - distance(counts[expected]) <= RESOLUTION) begin
-                check(1'b1, "");
+            // The search and the sweep may each read a band one count apart, so a different choice passes
+            // when it is next to the sweep's and no more than two counts farther from 256.
+            agree = done === 1'b1 && band === expected;
+            close = done === 1'b1 && !$isunknown(band) && (band > expected ? band - expected : expected - band) == 3'd1
+                    && distance(counts[band]) - distance(counts[expected]) <= RESOLUTION;
+            check(agree || close, $sformatf("vtune %0.2f: band %b done %b, sweep %0d, counts%s", vtune, band, done,
+                                            expected, text));
+            if (close && !agree)
                 near += 1;
-                $display("%s vtune %0.2f: band %0d, sweep %0d within %0d counts, counts%s", CORNER, vtune, band,
-                         expected, RESOLUTION, text);
-            end else
-                check(1'b0, $sformatf("vtune %0.2f: band %b done %b, sweep %0d, counts%s", vtune, band, done,
-                                      expected, text));
+            $display("%s vtune %0.2f: band %0d, sweep %0d%s, counts%s", CORNER, vtune, band, expected,
+                     (close && !agree) ? " within the resolution" : "", text);
 
             if (!$isunknown(band))
                 chosen[band] = 1'b1;

@@ -26,8 +26,8 @@ def run_bench(tmp_path, params):
 
 def assert_failed(result):
     assert result.returncode != 0
-    assert "logic.failures" not in result.stdout
-    assert "logic.unknown_outputs" not in result.stdout
+    assert "failures =" not in result.stdout
+    assert "unknown_outputs =" not in result.stdout
 
 
 def test_missing_parameters_fail(tmp_path):
