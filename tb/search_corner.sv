@@ -89,7 +89,7 @@ module search_corner #(
         logic [2:0]   expected;
         logic [7:0]   chosen;
         real          vtune;
-        string        text;
+        string        text, note;
         bit           agree, close;
 
         chosen = '0;
@@ -123,10 +123,12 @@ module search_corner #(
                     && distance(counts[band]) - distance(counts[expected]) <= RESOLUTION;
             check(agree || close, $sformatf("vtune %0.2f: band %b done %b, sweep %0d, counts%s", vtune, band, done,
                                             expected, text));
-            if (close && !agree)
+            note = "";
+            if (close && !agree) begin
                 near += 1;
-            $display("%s vtune %0.2f: band %0d, sweep %0d%s, counts%s", CORNER, vtune, band, expected,
-                     (close && !agree) ? " within the resolution" : "", text);
+                note = " within the resolution";
+            end
+            $display("%s vtune %0.2f: band %0d, sweep %0d%s, counts%s", CORNER, vtune, band, expected, note, text);
 
             if (!$isunknown(band))
                 chosen[band] = 1'b1;
