@@ -68,3 +68,22 @@ mc: netlists layout
 
 clean:
 	rm -rf build
+
+# MODEL BENCH AND ITS PARAMETER FILES, outside CI
+# The logic bench has no corners, so it reads the parameter files committed here.
+comma         := ,
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+.PHONY: model model-params
+
+model: netlists layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+# signoff exits 1 when a row is missed, and the parameter files are written before the rows are judged
+model-params: netlists layout
+	rm -rf build/model_params
+	-signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/model_params
+	@mkdir -p model/params
+	for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \
+		cp build/model_params/spec/model/$$corner/pearl_vco_model.txt model/params/$$corner.txt || exit 1; \
+	done

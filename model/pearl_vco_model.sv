@@ -100,24 +100,33 @@ module pearl_vco_model #(
     // Each half period is taken from the control and band at its start.
     logic running;
     real  half_period_ps;
+    int   enables, woken;
 
     initial begin
         clk_out = 1'b0;
         running = 1'b0;
+        enables = 0;
+        woken = 0;
     end
 
+    // Every rise of en schedules its own start, so a short low on en restarts the delay.
     always @(posedge en) begin
-        #(t_start * 1000.0);
-        if (en)
-            running = 1'b1;
+        enables += 1;
+        woken <= #(t_start * 1000.0) enables;
     end
+
+    always @(woken)
+        if (en && woken == enables)
+            running = 1'b1;
 
     always @(negedge en) begin
         running = 1'b0;
         clk_out = 1'b0;
     end
 
+    // first rising edge at t_start
     always @(posedge running) begin
+        clk_out = 1'b1;
         while (running) begin
             half_period_ps = 500.0 / frequency_ghz(vctrl, {b2, b1, b0});
             #(half_period_ps);
