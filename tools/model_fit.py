@@ -68,8 +68,9 @@ def first_steady_edge(time, clock, vdd, period):
     last_bad = -1
     for k, ((begin, rising), (end, _)) in enumerate(zip(edges[:-1], edges[1:])):
         part = clock[(time >= begin) & (time <= end)]
-        full = part.max() >= (1 - FULL_SWING) * vdd if rising else part.min() <= FULL_SWING * vdd
-        if end - begin > period or not len(part) or not full:
+        if not len(part) or end - begin > period:
+            last_bad = k
+        elif (part.max() < (1 - FULL_SWING) * vdd) if rising else (part.min() > FULL_SWING * vdd):
             last_bad = k
     steady = [t for k, (t, rising) in enumerate(edges) if rising and k > last_bad and k < len(edges) - 1]
     if not steady:
