@@ -35,7 +35,15 @@ module pearl_search_model_tb;
         #(3 * REF_PERIOD_PS) en = 1'b1;
     end
 
+    // TRACE
+    always @(band or done)
+        $display("trace %.1f %0d %0d", $realtime / 1000.0, band, done);
+
     always @(posedge done) begin
+        $display("trace %.1f %0d %0d", $realtime / 1000.0, band, done);
+        for (int code = 0; code < 8; code++)
+            if (search.counted[code])
+                $display("window %0d %0d", code, search.counts[code]);
         $display("search_band = %0d", band);
         $display("search_done_ns = %.1f", $realtime / 1000.0);
         $finish;
