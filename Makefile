@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/layout/pearl_core.gds
 CORNER  ?= tt
 
-.PHONY: all netlists sim test signoff layout clean
+.PHONY: all netlists sim test signoff layout flow clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -40,6 +40,10 @@ layout: $(GDS)
 $(GDS): layout/pearl_core.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout $(PYTHON_EXE) layout/pearl_core.py $@
+
+# SEARCH LOGIC THROUGH OPENROAD
+flow:
+	python3 flow/pearl_flow.py
 
 # CROSSING CORNERS AND MISMATCH, outside CI
 JOBS             ?= 3
