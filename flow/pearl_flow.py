@@ -153,9 +153,9 @@ def main():
         print(f"{corner} corner: setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns")
 
     print(f"place and route took {routed:.0f} s, timing {time.monotonic() - start - routed:.0f} s")
-    print(f"flow.setup_slack_ns = {worst(setup.values()):.4f}")
-    print(f"flow.hold_slack_ns = {worst(hold.values()):.4f}")
-    print(f"flow.route_violations = {violations}")
+    print(f"setup_slack_ns = {worst(setup.values()):.4f}")
+    print(f"hold_slack_ns = {worst(hold.values()):.4f}")
+    print(f"route_violations = {violations}")
 
 
 if __name__ == "__main__":

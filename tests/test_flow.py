@@ -95,4 +95,4 @@ def test_missing_rtl_fails(tmp_path):
                              str(tmp_path / "missing.sv"), "--out", str(tmp_path / "flow")],
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert "flow." not in result.stdout
+    assert " = " not in result.stdout
