@@ -31,5 +31,5 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # FILL
-# Decap cells placed after detailed routing leave shorts, so only plain fill is used
+# The platform's decap cells are left out because the fill is placed after routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -4,7 +4,8 @@ create_clock -name div_out -period 1.6 [get_ports div_out]
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# The only crossing is the Gray count, sampled by two flops in the ref_clk domain
+# The only crossing is the Gray count, sampled by two flops in the ref_clk domain. The groups also cut
+# the skew between its bits, which must stay within one div_out period and is not checked here.
 set_clock_groups -asynchronous -group ref_clk -group div_out
 
 # DERATE
