@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/layout/pearl_core.gds
 CORNER  ?= tt
 
-.PHONY: all netlists sim test signoff layout logic clean
+.PHONY: all netlists sim test signoff layout logic flow clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -44,6 +44,10 @@ $(GDS): layout/pearl_core.py
 # band search bench and reset test, Icarus
 logic:
 	sh benches/logic.sh
+
+# SEARCH LOGIC THROUGH OPENROAD
+flow:
+	/usr/bin/python3 flow/pearl_flow.py
 
 # CROSSING CORNERS AND MISMATCH, outside CI
 JOBS             ?= 3
