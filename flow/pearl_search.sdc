@@ -4,9 +4,13 @@ create_clock -name div_out -period 1.6 [get_ports div_out]
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# The only crossing is the Gray count, sampled by two flops in the ref_clk domain. The groups also cut
-# the skew between its bits, which must stay within one div_out period and is not checked here.
-set_clock_groups -asynchronous -group ref_clk -group div_out
+# CROSSING
+# The only crossing is the Gray count, sampled by two flops in the ref_clk domain. Its bits must land within
+# one div_out period of each other, so the path is bounded at that period without the clocks' latency
+# rather than cut, and takes no hold check. OpenSTA lets clock groups override a max delay, so none are set.
+set_max_delay 1.6 -ignore_clock_latency -from [get_clocks div_out] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks div_out] -to [get_clocks ref_clk]
+set_false_path -from [get_clocks ref_clk] -to [get_clocks div_out]
 
 # DERATE
 set_timing_derate -early -cell_delay 0.95

@@ -20,8 +20,14 @@ module pearl_search #(
     typedef logic [COUNT_BITS-1:0] count_t;
 
     // DIV_OUT DOMAIN
-    // A free-running Gray count, so that the reference domain can sample it at any time.
+    // A free-running Gray count, so that the reference domain can sample it at any time. The upper half
+    // steps on a carry registered one cycle ahead, because a 10-bit increment and its Gray code in one
+    // cycle miss 1.6 ns at the slow corner. The Gray register follows the binary count by one cycle,
+    // which cancels in every window's difference.
+    localparam int LOW_BITS = 5;
+
     logic   div_rst_meta, div_rst_n;
+    logic   div_carry;
     count_t div_binary, div_gray;
 
     always_ff @(posedge div_out or negedge rst_n)
@@ -33,15 +39,19 @@ module pearl_search #(
     always_ff @(posedge div_out or negedge div_rst_n)
         if (!div_rst_n) begin
             div_binary <= '0;
+            div_carry <= 1'b0;
             div_gray <= '0;
         end else begin
-            div_binary <= div_binary + 1'b1;
-            div_gray <= (div_binary + 1'b1) ^ ((div_binary + 1'b1) >> 1);
+            div_binary[LOW_BITS-1:0] <= div_binary[LOW_BITS-1:0] + 1'b1;
+            div_carry <= &div_binary[LOW_BITS-1:1] && !div_binary[0];
+            if (div_carry)
+                div_binary[COUNT_BITS-1:LOW_BITS] <= div_binary[COUNT_BITS-1:LOW_BITS] + 1'b1;
+            div_gray <= div_binary ^ (div_binary >> 1);
         end
 
     // SYNCHRONISERS
     // The bits of div_gray must reach gray_meta within one div_out period of each other, so this crossing
-    // takes a maximum-delay constraint rather than a false path. A drop of en shorter than two ref_clk
+    // takes a maximum-delay constraint rather than a false path (see the flow's SDC). A drop of en shorter than two ref_clk
     // cycles may go unseen and then does not repeat the search.
     logic   ref_rst_meta, ref_rst_n;
     logic   en_meta, en_sync;

@@ -178,3 +178,36 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   50 ns.
 - Fix: every window and band step of those benches starts 8 ns later. The swing bench at ss_cold with six
   seeds then gives 7.998 to 8.002.
+
+## Search windows that began at the band change
+- Seen: reading the first cut of pearl_search against its timing. The logic bench passed, because the model
+  changes band at once.
+- Cause: the count that starts and ends a window is sampled through two flops, so it is two reference cycles
+  old. The two cycles of settling after each band change were cancelled, and every window began counting at
+  the instant the band changed. The ref_clk flops were also released from rst_n without a synchroniser.
+- Fix: the synchroniser's two cycles are added to the start delay and to every settling time, and rst_n is
+  released through a two-flop synchroniser in each clock domain.
+
+## Divided-clock counter too slow at the slow corner
+- Seen: the flow bench on the first cut of pearl_search, setup slack of −0.195 ns at the slow corner (1.08 V,
+  125 C) against the 1.6 ns period of div_out, on bits 5 to 9 of the count and its Gray code.
+- Cause: the 10-bit increment and the Gray code of the incremented value were one path of seven gate levels.
+- Fix: the upper five bits step on a carry registered one cycle ahead, and the Gray register takes the
+  registered count, one cycle later, which cancels in each window's difference. The flow bench gives 0.207 ns
+  of setup slack and 0.053 ns of hold slack, with no route violation.
+
+## Gray crossing left unbounded by the clock groups
+- Seen: the flow's first constraints declared ref_clk and div_out asynchronous groups, so the skew between the
+  Gray bits was not timed. OpenSTA lets clock groups override a maximum delay on the same path.
+- Cause: the crossing needs each Gray bit to land within one div_out period of the others, which a false path
+  does not bound.
+- Fix: no clock groups. The path from div_out to ref_clk has a maximum delay of 1.6 ns without clock latency
+  and no hold check, and ref_clk to div_out is cut. The slow corner gives 0.93 ns of slack on that path.
+
+## Phase noise counted from the bias chain's low-frequency noise
+- Seen: pn bench, first cut, −73.7 dBc/Hz at 1 MHz with the stage's noise taken at 100 MHz.
+- Cause: at 100 MHz the stage's differential output noise is dominated by the bias chain (vbn and the tails)
+  wherever the pair is switched, 50 to 88 nV/√Hz against 10 nV/√Hz at balance. That noise falls off above
+  1 GHz, yet the estimate counts the node noise as white at every harmonic of the carrier.
+- Fix: the stage's noise and impedance are taken at 2.5 GHz, 3.4 to 4.7 nV/√Hz over the swing. The estimate
+  is −89.2 dBc/Hz. The low-frequency part that the tails turn into frequency noise is left out and said so.
