@@ -75,6 +75,17 @@ Draw the ring core into build/layout/pearl_core.gds:
 
     make layout
 
+Run the model bench at one corner (block runs, fit, model against the transistors and the search in Icarus),
+or regenerate the committed parameter files of the model at all five corners:
+
+    make model CORNER=tt
+    make model-params JOBS=5
+
+Run the search logic's bench and reset test in Icarus, or take pearl_search through the OpenROAD flow:
+
+    make logic
+    make flow
+
 Run the project's tests, the project's own layout rules on the core and the whole sign-off of every
 configuration in signoff/, as CI does:
 
@@ -99,7 +110,8 @@ long, stay outside CI and rewrite doc/crossings.md and doc/mismatch.md (JOBS set
 
 ## Tools
 
-The project needs ngspice, xschem, KLayout with its Python module (for /usr/bin/python3 and for $PYTHON_EXE,
+The project needs ngspice, xschem, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts (in
+$FLOW_HOME, default /opt/orfs/flow), KLayout with its Python module (for /usr/bin/python3 and for $PYTHON_EXE,
 default /opt/eda/bin/python3), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), GNU make, Python 3 with
 numpy, pytest and matplotlib, and `signoff`, the sign-off command that judges the benches against the
 specification's limits. `.ci/run` installs the Debian packages that are missing and runs `make test`.
@@ -113,8 +125,12 @@ signoff/pending, which CI prints.
 | xschem/ | leaf cells, and the generator of the regular bank beside it |
 | spice/ | stage, ring core, replica, ring, divider and whole IP |
 | benches/ | ngspice testbenches, the scripts that measure their waveforms, the crossing-corner and design-run configurations |
+| rtl/ | pearl_search, the band search |
+| model/ | pearl_vco_model, the real-number model, and its generated parameter files of each corner |
+| tb/ | SystemVerilog testbenches of the model and the search |
+| flow/ | OpenROAD-flow-scripts configuration, constraints and the flow script of pearl_search |
 | layout/ | the KLayout script of the ring core and the script that draws its picture |
-| tools/ | waveform measurement, the own layout rules, the crossing and mismatch summaries, the datasheet plot |
+| tools/ | waveform, phase-noise and model-fit measurements, the own layout rules, the crossing and mismatch summaries, the datasheet plots |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | tests of the scripts and generators, test cases, planted faults |
 | doc/ | datasheet, design review, design failures |
