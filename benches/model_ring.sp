@@ -1,4 +1,4 @@
-PEARL model bench, the ring in band 3 at five control points and the comparison bands stepped in
+PEARL model bench, the ring in band 3 at one control point and the comparison bands stepped in
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -12,8 +12,9 @@ PEARL model bench, the ring in band 3 at five control points and the comparison 
 .func bit0(code) {code - 2 * floor(code / 2)}
 .func bit1(code) {floor(code / 2) - 2 * floor(code / 4)}
 .func bit2(code) {floor(code / 4)}
-.param vtune = 0.8 push = 0
-.param code1 = 0 code2 = 1 code3 = 2 code4 = 4 code5 = 5 code6 = 6 code7 = 7
+* model.sh fills in the control point, the second code and the stop time of each of its five runs.
+.param vtune = $VTUNE push = 0
+.param code1 = 0 code2 = $CODE2 code3 = 2 code4 = 4 code5 = 5 code6 = 6 code7 = 7
 vband0 band0 0 pwl(0 {vdd * bit0(3)} 59n {vdd * bit0(3)} 59.05n {vdd * bit0(code1)}
 + 65n {vdd * bit0(code1)} 65.05n {vdd * bit0(code2)} 71n {vdd * bit0(code2)} 71.05n {vdd * bit0(code3)}
 + 77n {vdd * bit0(code3)} 77.05n {vdd * bit0(code4)} 83n {vdd * bit0(code4)} 83.05n {vdd * bit0(code5)}
@@ -33,32 +34,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) v(clk_out) v(xvco.o3p) v(xvco.o3n)
-
-* MID CONTROL, EVERY BAND
-tran 10p 101n 0 10p
+tran 10p $STOP 0 10p
 let d3 = v(xvco.o3p) - v(xvco.o3n)
-wrdata ring_0.8 d3 v(clk_out) v(en)
-destroy all
-
-* ENDS OF THE WINDOW, BANDS 3, 0 AND 7
-alterparam code2 = 7
-foreach point 0.65 0.95
-  alterparam vtune = $point
-  reset
-  tran 10p 71n 0 10p
-  let d3 = v(xvco.o3p) - v(xvco.o3n)
-  wrdata ring_$point d3
-  destroy all
-end
-
-* BAND 3 BETWEEN THEM
-foreach point 0.725 0.875
-  alterparam vtune = $point
-  reset
-  tran 10p 59n 0 10p
-  let d3 = v(xvco.o3p) - v(xvco.o3n)
-  wrdata ring_$point d3
-  destroy all
-end
+wrdata ring_$VTUNE d3 v(clk_out) v(en)
 .endc
 .end
