@@ -4,11 +4,13 @@ Design review
 The plan was reviewed before design work by readers who hunted faults in ordinary operation, in limits and mode
 changes, and in the budgets. A second reading of the plan and the specification found two more cases (S1 and S2).
 The table keeps each fault with its failing case, its severity, the fix, and the test or run that covers it.
-The first cut was then reviewed as netlists and waveforms, which found P1 to P6 in the second table.
+The first cut was then reviewed as netlists and waveforms, which found P1 to P6 in the second table, and
+the model, the band search and its flow were reviewed in the same way as they were built (M1 to M5, third
+table).
 
 These runs are named in both tables:
 
-- full run: ``signoff run signoff/pearl.toml`` of 2026-12-25, made by ``.ci/run`` in a clean clone, with
+- full run: ``signoff run signoff/pearl.toml`` of 2026-12-26, made by ``.ci/run`` in a clean clone, with
   pearl_core extracted from its drawn layout
   (capacitance only) and every other cell from its schematic, recorded in the README.
 - first-cut run: ``signoff sim signoff/pearl.toml BENCH`` at the five corners on the circuits of the first cut,
@@ -63,13 +65,20 @@ These runs are named in both tables:
    * - R5
      - The model's conductance from the replica is the chord one, while the ring follows the incremental one.
      - Misses model_match
-     - The model takes f_ref from ring runs and C0, C_i from admittance runs.
-     - The model and its bench come later and are on the pending list.
+     - The model takes f_ref from ring runs in band 3 at five control points and C0, C_i from AC runs of a ring
+       node, with the next stage amplifying into its real load.
+     - model bench, rows model_match and search, at every corner. Full run: the model is within 1.49 to 2.47%
+       of the transistors over every band at mid control and bands 0 and 7 at both ends of the window, worst in
+       band 7 at the bottom at ff_cold. A trial run at tt with both neighbouring stages held at AC ground gave
+       3.86%, so that probe was not kept.
    * - R6
      - The search never measured code 000 and its fourth window repeated the third.
      - Fails logic_bench
      - Every window's count is stored with its code, and the fourth window measures the code without a count.
-     - The search logic comes later and is on the pending list.
+     - logic bench, row logic_bench: all eight final codes from above and below 256, a count of exactly 256,
+       ties, and the code 0 and code 7 ends, with a bench-only clock source, and the model of every corner at
+       seven control points against a full sweep of its counts. Full run: 0 failed of 286 checks. The model
+       bench's searches end in bands 3, 1, 0, 7 and 6 at tt, ss_cold, ss_hot, ff_cold and ff_hot.
    * - R7
      - A gain-sized pair pushes C0 up and band 3 down to 1.95 GHz.
      - Misses function_tt
@@ -104,8 +113,11 @@ These runs are named in both tables:
      - The band search has no defined start and can finish on a stopped VCO.
      - Wrong band at the fast corner
      - pearl_search takes en and reset, stays idle with done low while en is low, and starts its first window
-       a fixed time after en rises.
-     - The search logic comes later; the rule and the test of both orders are on the pending list.
+       18 reference cycles after it has seen en rise. The count crosses into ref_clk as a sampled Gray code,
+       so a stopped div_out ends the search in band 1 with done high.
+     - logic bench, rows logic_bench and logic_reset: reset released before, after and with en, a re-enable
+       after 20 ns low, en falling mid-search, reset during a search and div_out stopped low and high. Full
+       run: 0 failed checks and 0 unknown values on band and done in 234780 samples after reset.
 
 Review of the first cut
 -----------------------
@@ -179,3 +191,44 @@ Review of the first cut
      - .ci/run prints signoff/pending before the checks.
      - The CI log.
 
+Review of the model, the search and the flow
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and what it showed
+   * - M1
+     - C0 taken with both neighbouring stages held at AC ground leaves out the Miller share of the next stage's
+       Cgd.
+     - Misses model_match
+     - Only stage 3's outputs are held, so stage 2 amplifies into its real load.
+     - model bench: 3.86% at tt in the trial run, 1.49 to 2.47% over corners in the full run.
+   * - M2
+     - The count that opens and closes a window is two reference cycles old, so the two cycles of settling
+       after a band change were cancelled and a window could count across the change.
+     - Counts mixed from two bands, a wrong choice near a tie
+     - The synchroniser's two cycles are added to every settling time.
+     - Found by reading the RTL: the model changes band at once, so the logic bench cannot show it. The model
+       bench's search trace shows each window opening four reference cycles after its band change.
+   * - M3
+     - The ref_clk flops were released from rst_n without a synchroniser.
+     - Recovery failure on the release of reset
+     - A two-flop reset synchroniser in each clock domain.
+     - flow bench, which times the reset's release at the slow and fast corners, and the logic bench's reset
+       orders.
+   * - M4
+     - The 10-bit count of div_out and its Gray code in one cycle miss 1.6 ns at the slow corner.
+     - Misses logic_setup (−0.195 ns)
+     - The upper half steps on a registered carry and the Gray register follows the count by a cycle.
+     - flow bench: setup slack 0.207 ns at the slow corner in the full run.
+   * - M5
+     - Clock groups between ref_clk and div_out left the skew of the Gray bits untimed.
+     - A count wrong by more than one
+     - A maximum delay of 1.6 ns without clock latency on the crossing, and no clock groups.
+     - flow bench: 0.93 ns of slack on the crossing at the slow corner.

@@ -20,17 +20,19 @@ clock and a TSPC divide-by-8.
 
 ## Results
 
-The figures below come from the full run `signoff run signoff/pearl.toml` of 2026-12-25, made by `.ci/run` in a
+The figures below come from the full run `signoff run signoff/pearl.toml` of 2026-12-26, made by `.ci/run` in a
 clean clone, verdict SIGNOFF OPEN, with the ring core extracted from its drawn layout (capacitance only) and
-every other cell from its schematic. Every row that is missed or not measured is on the list in signoff/pending
-with its reason: the swing row misses its lower limit at ss_hot and ss_cold, and the model, search, logic and
-flow rows wait for parts that are not built yet.
+every other cell from its schematic. The model rows come from the real-number model whose parameters the model
+bench fits at each corner, and the logic rows from pearl_search in Icarus and through the OpenROAD flow. The one
+row that is missed, the swing at ss_hot and ss_cold, is on the list in signoff/pending with its reason.
 
 CI runs two more configurations. `signoff run signoff/pearl_core.toml` signs off the drawn core alone: zero DRC
 errors, an LVS match and core_function 2.481 GHz on the extracted core, SIGNOFF PASS. `signoff run
 signoff/pearl_crossings.toml` holds two cases that the crossing corners showed, the loop with wcs passives under
 ff MOS (phase margin 64.7 degrees, at least 60) and the kick with bcs passives under ss MOS (kick margin 7.3 ns,
-at least 5), SIGNOFF PASS. CI's whole `.ci/run` took 1507 s (25 minutes) on 8 cores in a clean clone on 2026-12-26.
+at least 5), SIGNOFF PASS. Four planted faults are caught: two circuit faults and a logic fault in
+signoff/pearl.toml and a layout fault in signoff/pearl_core.toml. CI's whole `.ci/run` took WALLTIME s (MINUTES
+minutes) on 8 cores in a clean clone on 2026-12-26.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,27 +45,27 @@ at least 5), SIGNOFF PASS. CI's whole `.ci/run` took 1507 s (25 minutes) on 8 co
 | upper edge of the contiguous range that the bands cover together | at least 2.7 | 2.804 | GHz | ss_hot | 2.804 | 3.876 | met, extracted core |
 | overlap of each adjacent band pair, as a share of the smaller fine range | at least 30 | 73.99 | % | ff_hot | 73.99 | 85.51 | met, extracted core |
 | peak differential swing, every band at mid control and bands 0 and 7 at the ends of the fine range (mismatch) | at least 300, at most 500 | 279.7 | mV | ss_hot sample 6 | 279.7 | 460.8 | missed, extracted core |
-| CML-to-CMOS buffer output duty cycle, same settings (mismatch) | at least 45, at most 55 | 51.62 | % | ss_cold | 48.90 | 51.62 | met, extracted core |
-| VCO frequency over divided frequency, same settings (mismatch) | at least 7.98, at most 8.02 | 8.0024 |  | ss_hot | 7.9976 | 8.0024 | met, extracted core |
+| CML-to-CMOS buffer output duty cycle, same settings (mismatch) | at least 45, at most 55 | 51.63 | % | ss_cold sample 1 | 48.89 | 51.63 | met, extracted core |
+| VCO frequency over divided frequency, same settings (mismatch) | at least 7.98, at most 8.02 | 7.9976 |  | ss_hot sample 2 | 7.9976 | 8.0024 | met, extracted core |
 | supply power of the whole IP at the top of the fine range in band 0 | at most 11 | 9.023 | mW | tt | 9.023 | 9.023 | met, extracted core |
 | frequency change per 100 mV of supply, band 3 at mid control | at most 1 | 0.941 | %/100mV | tt | 0.941 | 0.941 | met, extracted core (stretch) |
+| phase noise at 1 MHz offset, estimated from the stages' .noise | no limit | −89.19 | dBc/Hz | tt | −89.19 | −89.19 | printed, extracted core, estimate (stretch) |
+| real-number model frequency against the transistors, every band at mid control and bands 0 and 7 at the ends | at most 3 | 2.468 | % | ff_cold | 1.495 | 2.468 | met, model |
+| 2.5 GHz from the nearer end of the chosen band's fine range after the search | at least 10 | 34.37 | % | ff_cold | 34.37 | 41.29 | met, model with logic |
+| failed checks of the self-checking search bench around the model | at most 0 | 0 |  | Icarus | 0 | 0 | met, logic |
+| outputs still unknown after reset | at most 0 | 0 |  | Icarus | 0 | 0 | met, logic |
+| worst setup slack of the routed search logic at the slow and fast corners with 5% derate | at least 0 | 0.2069 | ns | slow | 0.2069 | 0.9682 | met, routed logic |
+| worst hold slack of the routed search logic at the slow and fast corners with 5% derate | at least 0 | 0.0525 | ns | fast | 0.0525 | 0.1949 | met, routed logic |
+| detailed-route violations of the search logic | at most 0 | 0 |  |  | 0 | 0 | met, routed logic |
 | kick release after vbn has settled within 10%, from enable and after 20 ns low (project's own) | at least 5 | 13.84 | ns | ss_cold | 13.84 | 24.77 | met, extracted core |
 | ring stage toggles while the kick holds the ring (project's own) | at most 0 | 0 |  | every corner | 0 | 0 | met, extracted core |
 | supply current with en low (project's own) | at most 25 | 16.31 | uA | ff_hot | 0.001 | 16.31 | met, extracted core |
-| phase noise at 1 MHz offset, estimated from the stages' .noise | no limit |  | dBc/Hz |  |  |  | not measured (stretch) |
-| real-number model frequency against the transistors | at most 3 |  | % |  |  |  | not measured |
-| 2.5 GHz from the nearer end of the chosen band's fine range after the search (model with logic) | at least 10 |  | % |  |  |  | not measured |
-| failed checks of the self-checking search bench around the model (Icarus) | at most 0 |  |  |  |  |  | not measured |
-| outputs still unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed search logic at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed search logic at the slow and fast corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| detailed-route violations of the search logic | at most 0 |  |  |  |  |  | not measured |
 
-The PEARL datasheet, section Results, gives the figures per corner, the tuning curves, the layout and the
-schematic against the extracted core. The crossing corners and a 30-seed mismatch run are recorded in
-doc/crossings.md and doc/mismatch.md: no row is missed at the crossings (`make crossings` of 2026-12-25), and with
-30 samples (`make mc` of 2026-12-26, extracted core) the swing falls to 275.1 mV at ss_hot while duty cycle and
-ratio stay inside their rows, the duty cycle down to 45.95% at ss_cold.
+The PEARL datasheet gives the figures per corner, the tuning curves, start-up and the search, the model, the
+phase noise, the layout and the schematic against the extracted core. The crossing corners and a 30-seed
+mismatch run are recorded in doc/crossings.md and doc/mismatch.md: no row is missed at the crossings (`make
+crossings` of 2026-12-25), and with 30 samples (`make mc` of 2026-12-26, extracted core) the swing falls to
+275.1 mV at ss_hot while duty cycle and ratio stay inside their rows, the duty cycle down to 45.95% at ss_cold.
 
 ## Use
 

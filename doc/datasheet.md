@@ -6,9 +6,25 @@ fine control vctrl. A replica-bias loop sets the tail current so that the low le
 vdd − Vsw with Vsw = 22/31 of vdd (0.71·vdd), whatever the load conductance. A 3-bit binary MIM bank on every
 ring node sets the coarse band, a CML-to-CMOS buffer drives clk_out, and a TSPC divide-by-8 drives div_out.
 
+```
+ en ──► pearl_bias ──► ibias, vref, vsense, kick ─────────┐
+                                                          ▼
+ vctrl ─┬─► pearl_replica ──vrep──► pearl_amp ──► vbn ──► tails of all stages
+        │                                                 │
+        └─► pearl_ring: pearl_core, drawn (3 × pair, tail, 2 loads, 2 banks) ◄── b0, b1, b2
+                  │ stage 3 outputs                                   ▲
+                  ▼                                                   │ band[2:0]
+            pearl_buf ──► clk_out ──► pearl_div8 ──► div_out ──► pearl_search ◄── ref_clk, en, rst_n
+```
+
+pearl_search is the band search in SystemVerilog. It counts div_out against a 156.25 MHz reference at mid
+control and drives the band bits, and pearl_vco_model is the real-number model of the whole VCO that it is
+verified against.
+
 The ring core (three stages with their pairs, tails, clamps, loads and banks) is drawn. Unless a line says
 otherwise, the figures below come from transistor runs with the core extracted from its layout (capacitance
-only) and every other cell from its schematic, and each names the run that made it. The sizes table gives design
+only) and every other cell from its schematic, and each names the run that made it. Figures of the model and
+of the search logic are named as such. The sizes table gives design
 targets and the kit's nominal values, not measured figures, except where a run is named.
 
 ## Changes from the published replica-biased ring
@@ -40,6 +56,17 @@ techniques", IEEE Journal of Solid-State Circuits, November 1996. We changed it 
 
 The junction temperature range is -40 to 105 C.
 
+pearl_search is a separate synthesised block. Its outputs drive b0 to b2.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref_clk | in | 156.25 MHz reference |
+| rst_n | in | asynchronous reset, active low, released through a two-flop synchroniser in each clock domain |
+| en | in | high starts a search, low holds the block idle with done low; every rise repeats the search |
+| div_out | in | the VCO's div_out |
+| band[2:0] | out | band code, held after the search |
+| done | out | high once the band is chosen, until en falls |
+
 ## Main sizes
 
 | Device | Size | Reason |
@@ -56,12 +83,45 @@ The junction temperature range is -40 to 105 C.
 | Kick one-shot | rppd 0.5u × 160u, cap_cmim 18u × 18u, reset switch 2u/0.13u | kick falls 26 to 40 ns after en, at least 13 ns after vbn has settled (startup bench of the full run, extracted core) |
 | clk_out driver | NMOS 5u, PMOS 9u, 2 fingers each | PMOS 1.8 times the NMOS centres the duty cycle |
 
+## Specification
+
+The full run is `signoff run signoff/pearl.toml` of 2026-12-26, made by `.ci/run` in a clean clone, verdict
+SIGNOFF OPEN with the swing row as the one open item. Every figure of this section and the next comes from it
+unless another run is named. The corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 105 C) and
+ff_cold and ff_hot (1.32 V, -40 and 105 C), with the kit's matching resistor and capacitor corners. "Extracted"
+means the transistor runs with the core extracted from its layout and the other cells as schematics, which
+signoff prints as "on the schematic" since those cells have no layout.
+
+| Row | Limit | Least | Worst, where | Source | Status |
+|---|---|---|---|---|---|
+| Band 3 at mid control, typical (GHz) | 2.3 to 2.7 | 2.483 | 2.483, tt | extracted | met |
+| Band 3 at mid control, clk_out over div_out | 7.98 to 8.02 | 7.9997 | 7.9997, ss_cold | extracted | met |
+| Enable to full swing, band 7, bottom of the window (ns) | at most 50 | 26.4 | 41.5, ss_hot | extracted | met |
+| Stage gain at balance, over the window, ss_cold | at least 3 | 3.90 | 3.90, ss_cold | extracted | met |
+| Replica loop phase margin (deg) | at least 60 | 65.5 | 65.5, ff_cold | extracted | met |
+| Lower edge of the bands' cover (GHz) | at most 2.3 | 1.589 | 2.235, ff_cold | extracted | met |
+| Upper edge of the bands' cover (GHz) | at least 2.7 | 2.804 | 2.804, ss_hot | extracted | met |
+| Adjacent band overlap (% of the smaller fine range) | at least 30 | 74.0 | 74.0, ff_hot | extracted | met |
+| Peak differential swing, six mismatch samples (mV) | 300 to 500 | 279.7 | 279.7, ss_hot sample 6 | extracted | missed, pending |
+| clk_out duty cycle, six mismatch samples (%) | 45 to 55 | 48.9 | 51.6, ss_cold sample 1 | extracted | met |
+| clk_out over div_out, six mismatch samples | 7.98 to 8.02 | 7.9976 | 7.9976, ss_hot sample 2 | extracted | met |
+| Supply power, band 0, top of the window, typical (mW) | at most 11 | 9.02 | 9.02, tt | extracted | met |
+| Supply pushing, band 3, mid control, typical (%/100 mV) | at most 1 (stretch) | 0.94 | 0.94, tt | extracted | met |
+| Phase noise at 1 MHz, typical (dBc/Hz) | reported | −89.2 | −89.2, tt | extracted, estimate | printed |
+| Model against the transistors (%) | at most 3 | 1.49 | 2.47, ff_cold | model | met |
+| 2.5 GHz from the nearer end of the chosen band's fine range (%) | at least 10 | 34.4 | 34.4, ff_cold | model with logic | met |
+| Failed checks of the search's testbench | 0 | 0 | 0 | logic, Icarus | met |
+| Unknown outputs after reset | 0 | 0 | 0 | logic, Icarus | met |
+| Setup slack of the routed search, slow and fast (ns) | at least 0 | 0.207 | 0.207, slow | routed logic | met |
+| Hold slack of the routed search, slow and fast (ns) | at least 0 | 0.053 | 0.053, fast | routed logic | met |
+| Detailed-route violations of the search | 0 | 0 | 0 | routed logic | met |
+| Kick release after vbn has settled (ns, own row) | at least 5 | 13.8 | 13.8, ss_cold | extracted | met |
+| Ring toggles while the kick holds it (own row) | 0 | 0 | 0, every corner | extracted | met |
+| Supply current with en low (µA, own row) | at most 25 | 0.001 | 16.3, ff_hot | extracted | met |
+
 ## Results
 
-The figures of this section come from the full run `signoff run signoff/pearl.toml` of 2026-12-25, made by
-`.ci/run` in a clean clone (the README's table), with the core extracted, where the bench named beside each made it. The corners are tt (1.2 V,
-27 C), ss_cold and ss_hot (1.08 V, -40 and 105 C) and ff_cold and ff_hot (1.32 V, -40 and 105 C), with the
-kit's matching resistor and capacitor corners.
+The figures per corner below come from the same full run, from the bench named beside each.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -89,13 +149,21 @@ of the window (swing bench):
 
 Other rows of the full run: stage gain at balance 3.90 to 4.39 at ss_cold over the window (gain bench, the
 ratio of adjacent stage outputs in the closed ring), supply power 9.02 mW at tt in band 0 at the top of the window (power bench), and
-frequency pushing 0.94% per 100 mV at tt (pushing bench, stretch). Outside its row's corner the gain bench gives
+frequency pushing 0.94% per 100 mV at tt (pushing bench, stretch, see below). Outside its row's corner the gain bench gives
 3.15 to 3.48 at ss_hot (`signoff sim signoff/pearl.toml gain --corner ss_hot`, 2026-12-25).
 
 ![Tuning curves](bands.png)
 
-The plot is drawn by tools/plot_bands.py from the bands bench's tables of the same full run: every band at tt
-on the left, band 3 at every corner on the right, three points a curve (vtune 0.65, 0.80 and 0.95 V).
+The plot is drawn by tools/plot_bands.py from the bands bench's tables of the same full run: every band at each
+corner, and band 3 at every corner in the last panel, three points a curve (vtune 0.65, 0.80 and 0.95 V).
+
+### Start-up
+
+![Start-up](startup.png)
+
+The plot is drawn by tools/plot_startup.py from the startup bench's runs of the same full run at tt, ss_hot
+and ff_cold, band 7 at the bottom of the window. The kick holds stage 1 until vbn has settled, the ring starts
+from rest when it falls, and full swing follows within one or two cycles.
 
 ### Loop and tails
 
@@ -103,6 +171,117 @@ The tails bench (`signoff sim benches/design.toml tails --schematic` at the five
 devices inside the cells and runs on the schematic. Vds less Vdsat is 43 to 262 mV for a ring tail and 46 to
 199 mV for the replica's tail, the ring's tail current is 0.939 to 1.056 times twice the replica's, and vsense
 sits within 1.9 mV of vref.
+
+### Supply pushing
+
+The pushing bench moves vdd by ±50 mV at tt in band 3 at mid control. With the control referred to vdd
+(vctrl = vdd − vtune, as the loop filter of a PLL on the same supply would hold it) the frequency moves by
+0.94% per 100 mV, which the stretch row binds. With the control held to ground the PMOS loads see the whole
+supply step as a change of vtune, and the frequency moves by 8.79% per 100 mV (the same run, figure
+push_ground_pct). The fine control should therefore be referred to vdd.
+
+## Model
+
+pearl_vco_model (model/pearl_vco_model.sv) has the ports of pearl_vco, with vctrl as a real. Its frequency is
+
+    f(b, v) = f_ref(v) · (C0(v) + C_ref) / (C0(v) + b0·C_1 + b1·C_2 + b2·C_4)
+
+where v is vtune = vdd − vctrl, f_ref(v) the ring's frequency in band 3, C_ref = C_1 + C_2 the bank
+capacitance of band 3, C0(v) the capacitance of a ring node in band 0 and C_1, C_2, C_4 those of the bank's
+bits. f_ref and C0 are interpolated linearly between five control points. clk_out starts t_start after en
+rises and stops when en falls, and div_out is clk_out divided by 8. The model reads its parameters from a
+file of its corner.
+
+The model bench (benches/model.sh) makes the parameters at each corner from its own block runs on the same
+netlists as the other benches, with the core extracted:
+
+- the whole IP from enable in band 3 at vtune 0.65, 0.725, 0.80, 0.875 and 0.95 V gives f_ref and t_start;
+- AC runs of the IP with stage 1's outputs driven differentially and stage 3's outputs held at AC ground give
+  C0 and each C_i as Im(Y)/ω at f_ref. Stage 2 amplifies into its real load, so its Cgd counts with the Miller
+  factor of its gain. In a trial run of the model bench at tt with stage 2's outputs held at AC ground as well,
+  C0 came out 20 fF lower and the model missed by 3.86% (band 0, top of the window), so that probe was not kept.
+
+The same transients step the other bands after band 3 (every band at mid control, bands 0 and 7 at both ends),
+which only the comparison uses. The model runs in Icarus at those twelve points.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| f_ref at vtune 0.65, 0.80, 0.95 V (GHz) | 2.280, 2.484, 2.847 | 1.983, 2.194, 2.624 | 1.930, 2.112, 2.413 | 2.667, 2.919, 3.372 | 2.613, 2.821, 3.144 |
+| C0 at vtune 0.65 to 0.95 V (fF) | 223.8 to 227.0 | 228.1 to 231.3 | 222.9 to 226.3 | 225.9 to 228.6 | 220.4 to 223.4 |
+| C_1, C_2, C_4 (fF) | 12.3, 24.7, 48.3 | 13.6, 27.3, 53.5 | 13.7, 27.6, 54.0 | 10.8, 21.8, 42.5 | 11.0, 22.1, 43.0 |
+| t_start (ns) | 33.2 | 41.6 | 41.9 | 26.2 | 27.1 |
+| Worst model error (%), where | 1.90, band 7 at 0.65 V | 1.81, band 7 at 0.65 V | 1.78, band 0 at 0.95 V | 2.47, band 7 at 0.65 V | 1.49, band 7 at 0.65 V |
+| Band chosen by the search, margin (%) | 3, 38.8 | 1, 41.3 | 0, 37.4 | 7, 34.4 | 6, 37.9 |
+
+The error is largest in band 7 at the bottom of the window at four corners, the setting farthest from the fit
+point in capacitance and control. Band 3 at mid control is the fit point itself, so its error is near zero by
+construction. The bench's parameter files of the five corners are committed as model/params/CORNER.txt (written by
+`make model-params`) for the search's testbench, which has no corners.
+
+## Band search
+
+pearl_search starts its first window 18 reference cycles (115 ns) after it has seen en rise, beyond the VCO's
+50 ns start-up, and counts div_out over windows of 128 reference cycles (819.2 ns, 256 counts at 2.5 GHz). It sets bit 2, then bit 1,
+then bit 0 of the band at mid control, keeping a bit while its window counts more than 256, because more
+capacitance lowers the frequency. Every count is stored with its code. A fourth window measures whichever of
+the final code and the next slower one has no count yet, and none when the final code is 7. The code whose
+count is nearer 256 is kept, a tie going to the slower band. Each band change is followed by four reference
+cycles before the next window, two for the VCO to settle and two for the age of the synchronised count. A search takes 2.66 µs with three windows and 3.52 µs with four.
+
+div_out drives a free-running 10-bit count in its own domain, whose Gray code is sampled by two flops in the
+ref_clk domain, so no multi-bit value crosses unsynchronised and a stopped div_out cannot hang the search. A
+VCO that never starts counts 0 in every window and ends in band 1 with done high.
+
+| Register | Domain | Meaning |
+|---|---|---|
+| div_binary, div_carry, div_gray | div_out | count of divided cycles, the carry into its upper half, its Gray code |
+| gray_meta, gray_sync | ref_clk | two-flop synchroniser of the Gray code |
+| en_meta, en_sync | ref_clk | two-flop synchroniser of en |
+| state, timer, trial | ref_clk | settle, count and decide, the cycles left, the bit under trial |
+| counts, counted | ref_clk | the count of every measured code and which codes have one |
+| final_code | ref_clk | the code after the third window |
+
+![Band search](search.png)
+
+The plot is drawn by tools/plot_search.py from the model bench's search runs of the full run, at mid control at
+every corner. It is a figure of the model with the logic.
+
+The logic bench (benches/logic.sh, Icarus) runs the search around the model with the parameter files of all
+five corners at vtune 0.65 to 0.95 V in 0.05 V steps, and checks the band against a full sweep of the model's
+counts over the same window. A bench-only clock source with set counts drives 36 directed searches: all eight
+final codes from above and below 256, a count of exactly 256, ties, and every band too slow or too fast. The
+bench also releases reset before, after and at the moment en rises, re-enables after 20 ns low, drops en in the
+second window, asserts reset mid-search and stops div_out low and high. The full run gives 0 failed of 286
+checks and 0 unknown values on band and done in 234780 samples after reset.
+
+The flow bench (flow/pearl_flow.py) takes pearl_search through the kit's stock OpenROAD flow with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty files, ref_clk at 6.4 ns and div_out at 1.6 ns, which is
+5 GHz divided by 8 against the fastest band's 2.07 ns at ff_cold. The Gray crossing is bounded at 1.6 ns
+without clock latency. Each corner is timed alone on the routed block with its parasitics and a 5% derate.
+The full run gives setup slack of 0.207 ns (slow) and 0.968 ns (fast), hold slack of 0.195 ns (slow) and
+0.053 ns (fast), and no route violation. The block has 1384 cells after synthesis and a design area of
+24665 µm² at 47% utilisation after routing. It is not drawn into the IP's layout.
+
+## Phase noise
+
+The pn bench estimates the phase noise at tt in band 3 at mid control with Hajimiri and Lee's impulse
+sensitivity function (ISF):
+
+- a transient of the whole IP injects 24 charge impulses of 1 fC into ring node o1p, 7 7/24 periods apart, so
+  that they fall at 24 points of the cycle, and the step in phase of the ring after each one gives the ISF;
+- .noise of a stage copy, biased by its own replica loop and loaded by the next stage, with its inputs held at
+  15 points of the ring's swing, gives the differential noise current of a ring node at 2.5 GHz at each point;
+- the ISF and the noise at each impulse's point of the cycle give the white-noise phase noise of the six ring
+  nodes, L(1 MHz) = 10·log10(6 · mean(Γ²·i²) / (2 · q_max² · Δω²)).
+
+The full run gives −89.2 dBc/Hz at 1 MHz from 2.487 GHz with 7.73 mW of supply power in the same run, a figure
+of merit of 148.2 dB (−L + 20·log10(f0/Δf) − 10·log10(P/1 mW)). The bench's lone rppd gives 1.00 times the 4kT/R
+of its own resistance in .noise, so the loads' noise is counted.
+
+The estimate leaves out flicker noise and its up-conversion (the 1/f³ region), the low-frequency noise of the
+bias chain and of vctrl that the tails and loads turn into frequency noise in all stages together, the
+correlation between the two outputs of a stage, and the noise of the buffer and the divider. ngspice has no
+periodic noise analysis and its devices are silent in transient, so the figure is an estimate and is not bound.
 
 ## Layout
 
@@ -113,7 +292,7 @@ The core is drawn by layout/pearl_core.py (`make layout`) with the kit's PCells,
 two banks are mirrored about the stage's axis, the three stages are one cell placed three times, and each ring
 node runs on its own wire of equal length across the core, the crossover from stage 3 to stage 1 included.
 vctrl runs along the top, vbn down each stage's axis and the band lines along the sides and the bottom, away
-from the ring wires. `signoff run signoff/pearl_core.toml` of 2026-12-25 gives zero DRC errors, an LVS match and
+from the ring wires. `signoff run signoff/pearl_core.toml` of 2026-12-26, in the same CI run, gives zero DRC errors, an LVS match and
 507.7 fF of extracted wiring capacitance in all, about 30 fF on each ring node against the 15 fF the schematic
 had estimated. tools/rules.py, the project's own measure of LU.b and of the wide-metal spacing rules, finds
 no violation in the core.
@@ -182,5 +361,9 @@ cases are rows of signoff/pearl_crossings.toml, which CI runs.
 
 ## Not measured
 
-Phase noise, the real-number model, the band search and its logic, and the OpenROAD flow are not built yet and
-are on the pending list. Antenna rules are not run on the core, and wire resistance is not extracted.
+- The swing row is missed at ss_hot and ss_cold (279.7 mV against 300 mV) and stays on the pending list with
+  its three recorded attempts.
+- Phase noise is an estimate of the white-noise region only (see Phase noise).
+- Antenna rules are not run on the core, and wire resistance is not extracted.
+- The search logic is routed on its own and is not drawn into the IP's layout.
+- ff_cold was not run with 30 mismatch samples.
