@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-CORES = 2
+CORES = 4
 PLATFORM = "ihp-sg13g2"
 DESIGN = "pearl_search"
 CORNER_LIBS = {

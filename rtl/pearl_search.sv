@@ -51,8 +51,8 @@ module pearl_search #(
 
     // SYNCHRONISERS
     // The bits of div_gray must reach gray_meta within one div_out period of each other, so this crossing
-    // takes a maximum-delay constraint rather than a false path (see the flow's SDC). A drop of en shorter than two ref_clk
-    // cycles may go unseen and then does not repeat the search.
+    // takes a maximum-delay constraint rather than a false path (see the flow's SDC). A drop of en shorter
+    // than two ref_clk cycles may go unseen and then does not repeat the search.
     logic   ref_rst_meta, ref_rst_n;
     logic   en_meta, en_sync;
     count_t gray_meta, gray_sync;
