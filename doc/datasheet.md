@@ -220,13 +220,14 @@ construction. The bench's parameter files of the five corners are committed as m
 
 ## Band search
 
-pearl_search starts its first window 18 reference cycles (115 ns) after it has seen en rise, beyond the VCO's
-50 ns start-up, and counts div_out over windows of 128 reference cycles (819.2 ns, 256 counts at 2.5 GHz). It sets bit 2, then bit 1,
-then bit 0 of the band at mid control, keeping a bit while its window counts more than 256, because more
-capacitance lowers the frequency. Every count is stored with its code. A fourth window measures whichever of
-the final code and the next slower one has no count yet, and none when the final code is 7. The code whose
-count is nearer 256 is kept, a tie going to the slower band. Each band change is followed by four reference
-cycles before the next window, two for the VCO to settle and two for the age of the synchronised count. A search takes 2.66 µs with three windows and 3.52 µs with four.
+pearl_search starts its first window 18 reference cycles (115 ns) after it has seen en rise, beyond the VCO's 50
+ns start-up, and counts div_out over windows of 128 reference cycles (819.2 ns, 256 counts at 2.5 GHz). It sets
+bit 2, then bit 1, then bit 0 of the band at mid control, keeping a bit while its window counts more than 256,
+because more capacitance lowers the frequency. Every count is stored with its code. A fourth window measures
+whichever of the final code and the next slower one has no count yet, and none when the final code is 7. The
+code whose count is nearer 256 is kept, a tie going to the slower band. Each band change is followed by four
+reference cycles before the next window, two for the VCO to settle and two for the age of the synchronised
+count. A search takes 2.66 µs with three windows and 3.52 µs with four.
 
 div_out drives a free-running 10-bit count in its own domain, whose Gray code is sampled by two flops in the
 ref_clk domain, so no multi-bit value crosses unsynchronised and a stopped div_out cannot hang the search. A
@@ -237,6 +238,7 @@ VCO that never starts counts 0 in every window and ends in band 1 with done high
 | div_binary, div_carry, div_gray | div_out | count of divided cycles, the carry into its upper half, its Gray code |
 | gray_meta, gray_sync | ref_clk | two-flop synchroniser of the Gray code |
 | en_meta, en_sync | ref_clk | two-flop synchroniser of en |
+| ref_rst_meta, ref_rst_n and div_rst_meta, div_rst_n | ref_clk and div_out | release of rst_n in each domain |
 | state, timer, trial | ref_clk | settle, count and decide, the cycles left, the bit under trial |
 | counts, counted | ref_clk | the count of every measured code and which codes have one |
 | final_code | ref_clk | the code after the third window |
