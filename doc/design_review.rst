@@ -77,7 +77,7 @@ These runs are named in both tables:
      - Every window's count is stored with its code, and the fourth window measures the code without a count.
      - logic bench, row logic_bench: all eight final codes from above and below 256, a count of exactly 256,
        ties, and the code 0 and code 7 ends, with a bench-only clock source, and the model of every corner at
-       seven control points against a full sweep of its counts. Full run: 0 failed of 286 checks. The model
+       seven control points against a full sweep of its counts. Full run: 0 failed of 408 checks. The model
        bench's searches end in bands 3, 1, 0, 7 and 6 at tt, ss_cold, ss_hot, ff_cold and ff_hot.
    * - R7
      - A gain-sized pair pushes C0 up and band 3 down to 1.95 GHz.
@@ -214,8 +214,10 @@ Review of the model, the search and the flow
        after a band change were cancelled and a window could count across the change.
      - Counts mixed from two bands, a wrong choice near a tie
      - The synchroniser's two cycles are added to every settling time.
-     - Found by reading the RTL: the model changes band at once, so the logic bench cannot show it. The model
-       bench's search trace shows each window opening four reference cycles after its band change.
+     - Found by reading the RTL. The model changes band at once, so no count shows it. The logic bench now
+       checks that every window of its directed searches opens four or more reference cycles after its band
+       change. With the first cut's settling on a copy of the RTL the check fails (a window opened 12.8 ns after
+       the change), and the full run gives no failure.
    * - M3
      - The ref_clk flops were released from rst_n without a synchroniser.
      - Recovery failure on the release of reset

@@ -65,6 +65,26 @@ module search_cases (
     always @(negedge done)
         done_fall = $realtime;
 
+    // WINDOW OPENING
+    // Every window must open OPEN_CYCLES or more after the band changed, two for the VCO to settle and two for
+    // the age of the synchronised count that marks the start. No port shows when a window opens, so the state
+    // is read inside the search (COUNT is state 2).
+    localparam int OPEN_CYCLES = 4;
+
+    realtime band_change = 0;
+    bit      counting = 0;
+
+    always @(band)
+        band_change = $realtime;
+
+    always @(posedge ref_clk) begin
+        #1;
+        if (dut.state == 2'd2 && !counting)
+            check($realtime - band_change >= OPEN_CYCLES * REF_PERIOD_PS - 2.0,
+                  $sformatf("a window opened %0.1f ns after the band changed", ($realtime - band_change) / 1000.0));
+        counting = dut.state == 2'd2;
+    end
+
     // TABLES
     // count(b) = at_count + step * (at_code - b), higher codes being slower
     function automatic band_counts_t ramp(int at_code, int at_count, int step);

@@ -253,8 +253,9 @@ five corners at vtune 0.65 to 0.95 V in 0.05 V steps, and checks the band agains
 counts over the same window. A bench-only clock source with set counts drives 36 directed searches: all eight
 final codes from above and below 256, a count of exactly 256, ties, and every band too slow or too fast. The
 bench also releases reset before, after and at the moment en rises, re-enables after 20 ns low, drops en in the
-second window, asserts reset mid-search and stops div_out low and high. The full run gives 0 failed of 286
-checks and 0 unknown values on band and done in 234780 samples after reset.
+second window, asserts reset mid-search and stops div_out low and high. It checks as well that every window of
+the directed searches opens four or more reference cycles after its band change. The full run gives 0 failed
+of 408 checks and 0 unknown values on band and done in 234780 samples after reset.
 
 The flow bench (flow/pearl_flow.py) takes pearl_search through the kit's stock OpenROAD flow with the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty files, ref_clk at 6.4 ns and div_out at 1.6 ns, which is

@@ -187,6 +187,8 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   the instant the band changed. The ref_clk flops were also released from rst_n without a synchroniser.
 - Fix: the synchroniser's two cycles are added to the start delay and to every settling time, and rst_n is
   released through a two-flop synchroniser in each clock domain.
+- Test: the logic bench checks that every window of its directed searches opens four or more reference cycles
+  after the band changed.
 
 ## Divided-clock counter too slow at the slow corner
 - Seen: the flow bench on the first cut of pearl_search, setup slack of −0.195 ns at the slow corner (1.08 V,
