@@ -31,7 +31,7 @@ errors, an LVS match and core_function 2.481 GHz on the extracted core, SIGNOFF 
 signoff/pearl_crossings.toml` holds two cases that the crossing corners showed, the loop with wcs passives under
 ff MOS (phase margin 64.7 degrees, at least 60) and the kick with bcs passives under ss MOS (kick margin 7.3 ns,
 at least 5), SIGNOFF PASS. Four planted faults are caught: two circuit faults and a logic fault in
-signoff/pearl.toml and a layout fault in signoff/pearl_core.toml. CI's whole `.ci/run` took 2115 s (35
+signoff/pearl.toml and a layout fault in signoff/pearl_core.toml. CI's whole `.ci/run` took 2034 s (34
 minutes) on 8 cores in a clean clone on 2026-12-26, above the 30 minutes that CI aims at. The swing bench's 30
 runs take about 125 of the 200 CPU-minutes of signoff/pearl.toml's benches, and its planted faults add 4 minutes.
 
