@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import model_fit  # noqa: E402
+import wavefile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP = 10e-12
@@ -22,12 +23,7 @@ T_EN = 2.05e-9       # en through vdd/2
 
 # HELPERS
 
-def write_waves(path, time, columns):
-    names = ["time", *columns]
-    data = np.column_stack([time, *columns.values()])
-    lines = ["".join(f" {name:<15}" for name in names)]
-    lines += ["".join(f" {value: .10e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
+write_waves = wavefile.write
 
 
 def figures(capsys, *argv):

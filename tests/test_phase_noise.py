@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import phase_noise  # noqa: E402
 from waves import WaveError  # noqa: E402
+import wavefile  # noqa: E402
 
 PERIOD = 400e-12
 FIRST = 20.1e-9
@@ -32,9 +33,7 @@ def write_runs(tmp_path, shifts, stage_rows=None, power=True):
     current = -5e-3 * np.ones_like(time) if power else np.zeros_like(time)
     columns = {"v(p)": node / 2, "v(n)": -node / 2, "v(ip)": stage_input, "v(in)": 0 * time,
                "i(vsupply)": current, "v(vdd)": 1.2 + 0 * time}
-    lines = ["time " + " ".join(columns)]
-    lines += [" ".join(f"{v:.12e}" for v in row) for row in np.column_stack([time, *columns.values()])]
-    (tmp_path / "isf.txt").write_text("\n".join(lines) + "\n")
+    wavefile.write(tmp_path / "isf.txt", time, columns)
     rows = stage_rows or ["-0.5 1e-8 1000", "0 1e-8 1000", "0.5 1e-8 1000"]
     (tmp_path / "stage.txt").write_text("offset noise impedance\n" + "\n".join(rows) + "\n")
     ohm = 1000.0

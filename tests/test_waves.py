@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import waves  # noqa: E402
+import wavefile  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 STEP = 10e-12
@@ -13,13 +14,7 @@ STEP = 10e-12
 
 # HELPERS
 
-def table(path, time, columns):
-    names = ["time", *columns]
-    data = np.column_stack([time, *columns.values()])
-    lines = ["".join(f" {name:<15}" for name in names)]
-    lines += ["".join(f" {value: .8e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
+table = wavefile.write
 
 
 def figures(capsys, *argv):
