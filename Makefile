@@ -82,10 +82,7 @@ clean:
 comma         := ,
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-.PHONY: model model-params
-
-model: netlists layout
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+.PHONY: model-params
 
 # signoff exits 1 when a row is missed, and the parameter files are written before the rows are judged
 model-params: netlists layout

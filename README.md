@@ -81,7 +81,7 @@ Draw the ring core into build/layout/pearl_core.gds:
 Run the model bench at one corner (block runs, fit, model against the transistors and the search in Icarus),
 or regenerate the committed parameter files of the model at all five corners:
 
-    make model CORNER=tt
+    make sim BENCH=model CORNER=tt
     make model-params JOBS=5
 
 Run the search logic's bench and reset test in Icarus, or take pearl_search through the OpenROAD flow:
