@@ -92,9 +92,11 @@ These runs are named in both tables:
      - Stepping vtune inside a transient made the replica re-settle for each point and the swing bench too long.
      - Costs CI time
      - vtune is fixed within each transient, bands are stepped live, one whole-IP run at typical was timed
-       (80 ns of simulation in 41 s with trapezoidal integration at reltol 1e-3), and the planted fault is
-       aimed at the vco bench.
-     - The CI wall time in the README.
+       (80 ns of simulation in 41 s with trapezoidal integration at reltol 1e-3), and the planted circuit
+       faults are aimed at the vco and model benches, never at the swing bench. The model bench keeps vtune
+       fixed in each of its runs and runs them side by side.
+     - The CI wall time in the README: 2034 s on 2026-12-26, above the 30-minute aim. The swing bench's 30
+       runs take about 125 of the 200 CPU-minutes of signoff/pearl.toml's benches.
    * - R9
      - The kick could end before the tails had gain.
      - Blocks start-up at that corner

@@ -204,6 +204,9 @@ netlists as the other benches, with the core extracted:
 The same transients step the other bands after band 3 (every band at mid control, bands 0 and 7 at both ends),
 which only the comparison uses. The model runs in Icarus at those twelve points.
 
+The table comes from the model bench of the full run. f_ref, C0, C_i and t_start are transistor figures with the
+core extracted, the error is the model's against them, and the band and margin are the model's with the logic.
+
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | f_ref at vtune 0.65, 0.80, 0.95 V (GHz) | 2.280, 2.484, 2.847 | 1.983, 2.194, 2.624 | 1.930, 2.112, 2.413 | 2.667, 2.919, 3.372 | 2.613, 2.821, 3.144 |
@@ -227,7 +230,8 @@ because more capacitance lowers the frequency. Every count is stored with its co
 whichever of the final code and the next slower one has no count yet, and none when the final code is 7. The
 code whose count is nearer 256 is kept, a tie going to the slower band. Each band change is followed by four
 reference cycles before the next window, two for the VCO to settle and two for the age of the synchronised
-count. A search takes 2.66 µs with three windows and 3.52 µs with four.
+count. In the model bench's searches of the full run (model with logic), en to done takes 2.66 µs with three
+windows (tt, ff_cold, ff_hot) and 3.51 µs with four (ss_cold, ss_hot).
 
 div_out drives a free-running 10-bit count in its own domain, whose Gray code is sampled by two flops in the
 ref_clk domain, so no multi-bit value crosses unsynchronised and a stopped div_out cannot hang the search. A

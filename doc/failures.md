@@ -213,3 +213,11 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   1 GHz, yet the estimate counts the node noise as white at every harmonic of the carrier.
 - Fix: the stage's noise and impedance are taken at 2.5 GHz, 3.4 to 4.7 nV/√Hz over the swing. The estimate
   is −89.2 dBc/Hz. The low-frequency part that the tails turn into frequency noise is left out and said so.
+
+## Model's node capacitance without the next stage's Miller share
+- Seen: a trial run of the model bench at tt with both neighbouring stages of the probed node held at AC
+  ground: C0 of 204.6 fF and a model error of 3.86% in band 0 at the top of the window, against 3% allowed.
+- Cause: with stage 2's outputs held, its Cgd counts once instead of with the Miller factor of its gain, so
+  C0 came out about 20 fF low and the bands away from band 3 were predicted too far from it.
+- Fix: only stage 3's outputs are held at AC ground, so stage 2 amplifies into its real load. C0 is about
+  225 fF at tt and the full run gives 1.49 to 2.47% over the corners.
