@@ -83,6 +83,75 @@ pearl_search is a separate synthesised block. Its outputs drive b0 to b2.
 | Kick one-shot | rppd 0.5u × 160u, cap_cmim 18u × 18u, reset switch 2u/0.13u | kick falls 26 to 40 ns after en, at least 13 ns after vbn has settled (startup bench of the full run, extracted core) |
 | clk_out driver | NMOS 5u, PMOS 9u, 2 fingers each | PMOS 1.8 times the NMOS centres the duty cycle |
 
+## Swing
+
+The peak differential swing of a stage is the product of two factors:
+
+    swing = ratio · Vsw
+
+Vsw = vdd − vrep is the DC swing, the replica's low level below vdd, which the replica loop holds at its
+reference. The ratio is the share of Vsw that the three-stage ring reaches at its own frequency. A ring whose
+stages switched fully would reach tanh(T/4RC) ≈ 0.61 of Vsw, and ours reaches 0.29 to 0.48.
+
+### Spread of the release
+
+The release set Vsw at 22/31 of vdd. Its full run (`signoff run signoff/pearl.toml` of 2026-12-26, made by
+`.ci/run`, extracted core, six mismatch samples) gave 279.7 mV at ss_hot (sample 6, band 7 at the top of the
+window) to 460.8 mV at ff_cold, against 300 to 500 mV.
+
+The design run benches/swingmap.sp holds Vsw at a forced value through the amplifier's reference input and
+reads stage 3's peak swing in bands 0 and 7 at the top of the window, so it separates the two factors. On the
+release's ring, with the window's top at vtune 0.95 V (`signoff sim benches/design.toml swingmap` at the five
+corners and at two crossings, 2026-12-26, extracted core):
+
+| Corner | Band 7 at Vsw 0.65, 0.75, 0.85 V (mV) | Band 0 at Vsw 0.65, 0.75, 0.85 V (mV) |
+|---|---|---|
+| tt, 1.2 V | 233, 294, 354 | 264, 324, 385 |
+| ss_cold, 1.08 V | 243, 295, 355 | 274, 329, 393 |
+| ss_hot, 1.08 V | 207, 279, 356 | 254, 322, 401 |
+| ff_cold, 1.32 V | 246, 302, 359 | 271, 327, 384 |
+| ff_hot, 1.32 V | 189, 271, 338 | 232, 306, 372 |
+| ff MOS, bcs, 105 C, 1.08 V | 191, 277, 367 | 241, 319, 406 |
+| ss MOS, wcs, −40 C, 1.32 V | 250, 299, 352 | 273, 324, 378 |
+
+The release's spread splits into four parts:
+
+- Supply. It acts through Vsw alone. At a fixed Vsw the supply moves the swing by less than 9% (ff_hot
+  against ff MOS at 105 C and 1.08 V). The release's Vsw grew from 0.766 V at 1.08 V to 0.937 V at 1.32 V,
+  1.22 times, and because the ratio grows with Vsw (0.36 to 0.42 in band 7 at tt from 0.65 to 0.85 V) the
+  swing grew about as Vsw to the power 1.5, 1.35 times.
+- Band. Band 0 swings 7 to 13% more than band 7 at the same Vsw.
+- Process and temperature. At a fixed Vsw of 0.85 V band 7 lies at 338 to 367 mV and band 0 at 372 to 406 mV
+  over all seven corners, within 9% each. Heat lowers the ratio most where Vsw is small.
+- Mismatch. About 4%: the swing bench without mismatch gives 291.7 mV at ss_hot at the setting where the full
+  run's sample 6 gives 279.7 mV (`signoff sim signoff/pearl.toml swing --corner ss_hot --samples 0` on the
+  release, 2026-12-26).
+
+### Candidates
+
+- Another share of vdd. Band 7 at ss_hot keeps 300 mV under 4% of mismatch only with 312 mV or more, which
+  asks Vsw ≥ 0.79 V, 0.73 of vdd. Band 0 at ff_cold stays under 500 mV with 4% of mismatch only up to about
+  480 mV, which allows Vsw ≤ 0.94 V, 0.71 of vdd. No share meets both, because a share moves both ends of the
+  spread together. The three earlier attempts (see the design failures) were of this kind.
+- A Vsw flat in supply and temperature. At 0.85 V every corner of the map lies within 338 to 406 mV, the
+  crossings included, which leaves room for mismatch on both sides. The references that sg13_lv MOS and rppd
+  give are built on thresholds, though, and carry their process spread: the difference of Vgs between a
+  0.13 µm and a 2 µm NMOS at the same current density is 0.279 V at tt and 27 C, flat within 3% from −40 to
+  105 C, but 6% higher at ss and 7% lower at ff (sizing runs). At the sign-off corners that raises Vsw at
+  1.08 V, where the tails have the least headroom, and lowers it at 1.32 V.
+- A stage that switches harder. In sizing runs at a fixed Vsw of 0.75 V at tt, a pair of 72 µm or 144 µm a
+  side in place of 48 µm moved the ratio by less than 2%: the ring is limited by its stages' bandwidth, not by
+  the pair's overdrive. The wider pair does lower its Vgs, which gives the tail 25 to 40 mV more Vds at the
+  slow corners.
+
+We therefore take Vsw = 0.30·vdd + F, where F comes from a threshold difference turned into a current through
+an rppd and back into a voltage by the reference divider's rppd, so that the kit's resistor spread cancels
+and the temperature slope is that of the threshold difference. The supply then moves Vsw by 1.09 times over
+1.08 to 1.32 V, and the process spread of F reaches Vsw only in F's share. F = 0.48 V gives Vsw of 0.80 V at
+1.08 V and 0.88 V at 1.32 V, where the map gives 325 mV or more in band 7 at ss_hot and about 400 mV in band 0
+at ff_cold before mismatch. The pair grows to 72 µm a side and the tails to 140 µm, so that the tails keep
+their saturation at 1.08 V under the larger Vsw.
+
 ## Specification
 
 The full run is `signoff run signoff/pearl.toml` of 2026-12-26, made by `.ci/run` in a clean clone, verdict
