@@ -2,12 +2,10 @@
 import sys
 
 UNITS = ["b0", "b1", "b1", "b2", "b2", "b2", "b2"]  # binary weights as repeated units
-UNIT = (3.2, 3.2)
-FIXED = (4.6, 4.6)
-SWITCH = (2, 0.13)
-WHY_UNIT = "cap_cmim 3.2u x 3.2u, about 15 fF: unit for a band step near 9% at code 0 to 1"
-WHY_SWITCH = "switch 2u/0.13u per unit: R_on C w below 0.1 at 4 GHz, off residue under 15% of the unit"
-WHY_FIXED = "fixed cap_cmim 4.6u x 4.6u, about 32 fF: sets C0 so that band 3 sits near 2.5 GHz at mid control"
+UNIT = (3.55, 3.55)
+SWITCH = (2.4, 0.13)
+WHY_UNIT = "cap_cmim 3.55u x 3.55u, about 19 fF: seven units span 1.45 in frequency, so the bands cover 2.3 to 2.7 GHz with 5% to spare at every corner"
+WHY_SWITCH = "switch 2.4u/0.13u per unit: R_on C w near 0.1 at 4 GHz, off residue under 15% of the unit"
 PITCH = 200
 
 
@@ -30,7 +28,6 @@ def schematic():
         x = PITCH * number
         head.append(f"T {{{WHY_UNIT}}} {x - 40} -105 0 0 0.2 0.2 {{}}")
         head.append(f"T {{{WHY_SWITCH}}} {x - 60} -15 0 0 0.2 0.2 {{}}")
-    head.append(f"T {{{WHY_FIXED}}} {PITCH * len(UNITS) - 40} -105 0 0 0.2 0.2 {{}}")
     for k, (kind, net) in enumerate([("iopin", "out"), ("ipin", "b0"), ("ipin", "b1"), ("ipin", "b2"), ("iopin", "vss")]):
         head.append(f"C {{{kind}.sym}} -200 {-160 + 30 * k} 0 0 {{name=p{k + 1} lab={net}}}")
 
@@ -39,7 +36,6 @@ def schematic():
         x = PITCH * (number - 1)
         body += cap(f"C{number}", x, "out", f"s{number}", UNIT)
         body += switch(f"M{number}", x, f"s{number}", bit)
-    body += cap(f"C{len(UNITS) + 1}", PITCH * len(UNITS), "out", "vss", FIXED)
 
     # Pins are joined by labels, so every label gets its own name
     labels = 0
