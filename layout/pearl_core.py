@@ -2,14 +2,13 @@ import os
 import sys
 
 # SIZES (um), as in the schematics of pearl_pair, pearl_load and pearl_bank
-PAIR_W, PAIR_L, PAIR_NG = 48, 0.15, 8       # each side of the pair
-TAIL_W, TAIL_L, TAIL_NG = 120, 0.4, 20    # even, so that vbn leaves down a source column
+PAIR_W, PAIR_L, PAIR_NG = 72, 0.15, 12      # each side of the pair
+TAIL_W, TAIL_L, TAIL_NG = 140, 0.4, 20    # even, so that vbn leaves down a source column
 KICK_W, KICK_L = 4, 0.13
-LOAD_W, LOAD_L, LOAD_NG = 10, 0.3, 4
-RES_W, RES_L = 1, 3
-SWITCH_W, SWITCH_L = 2, 0.13
-UNIT_CAP = 3.2                              # side of one bank unit
-FIXED_CAP = 4.6                             # side of the fixed bank capacitor
+LOAD_W, LOAD_L, LOAD_NG = 18, 0.3, 4
+RES_W, RES_L = 1, 2.8
+SWITCH_W, SWITCH_L = 2.4, 0.13
+UNIT_CAP = 3.55                             # side of one bank unit
 UNIT_BITS = [0, 1, 1, 2, 2, 2, 2]           # band bit of each bank unit, top down
 
 # FLOORPLAN (um)
@@ -27,7 +26,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
           "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0)}
-LABELS = {"Metal1": (8, 25), "Metal3": (30, 25)}
+LABELS = {"Metal1": (8, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 layout = db.Layout()
@@ -130,11 +129,12 @@ Y_CHANNEL = RING_T + TIE + 1.2
 CHANNEL_TOP = Y_CHANNEL + 5 * TRACK_PITCH + TRACK_W / 2
 Y_LOAD = CHANNEL_TOP + 1.5
 Y_RES = Y_LOAD + 0.78                                        # bottom of the rppd body
-Y_VCTRL = Y_RES + RES_L + 0.28 + 0.74
+Y_VCTRL = max(Y_RES + RES_L + 0.28 + 0.74, Y_LOAD + LOAD_FINGER + 0.5)  # clear of the rppd head and the PMOS
 Y_VDD = Y_VCTRL + 0.5 + RAIL_W / 2
+Y_TOP = Y_VDD + RAIL_W / 2
 UNIT_PITCH = UNIT_CAP + 1.5
 Y_BANK = RING_T + TIE                                        # top of the bank's plates
-Y_BANK_BOTTOM = Y_BANK - len(UNIT_BITS) * UNIT_PITCH - FIXED_CAP - 1.2
+Y_BANK_BOTTOM = Y_BANK - (len(UNIT_BITS) - 1) * UNIT_PITCH - UNIT_CAP - 1.2
 Y_VSS = Y_BANK_BOTTOM - 1.5 - RAIL_W / 2
 LINES = ["vbn", "kick", "b0", "b1", "b2"]
 Y_LINE = {name: Y_VSS - RAIL_W / 2 - 0.8 - n * LINE_PITCH for n, name in enumerate(LINES)}
@@ -183,20 +183,18 @@ def draw_side():
     # bank capacitors, top plates joined on TopMetal1 in line with the units' own plates
     x_mim = -SPINE_X - 1.3
     plates, squares = [], []
-    for n, size in enumerate([UNIT_CAP] * len(UNIT_BITS) + [FIXED_CAP]):
-        top = Y_BANK - n * UNIT_PITCH
-        capacitor = pcell("cmim", w=um(size), l=um(size))
-        place(side, capacitor, x_mim - size, top - 0.6 - size)
-        plates.append((x_mim - size - 0.6, top - 0.6 - size / 2))
-        square = capacitor.dbbox_per_layer(layout.layer(*LAYERS["TopMetal1"]))
-        squares.append(square.moved(x_mim - size, top - 0.6 - size))
-    unit, fixed = squares[-2], squares[-1]
-    box(side, "TopMetal1", unit.left, squares[0].top, unit.right, unit.bottom)
-    box(side, "TopMetal1", max(unit.left, fixed.left), unit.bottom, min(unit.right, fixed.right), fixed.top)
-    box(side, "TopMetal1", unit.left, Y_SPINE, -SPINE_X, Y_SPINE + 1.64)
+    capacitor = pcell("cmim", w=um(UNIT_CAP), l=um(UNIT_CAP))
+    square = capacitor.dbbox_per_layer(layout.layer(*LAYERS["TopMetal1"]))
+    for n in range(len(UNIT_BITS)):
+        bottom = Y_BANK - n * UNIT_PITCH - 0.6 - UNIT_CAP
+        place(side, capacitor, x_mim - UNIT_CAP, bottom)
+        plates.append((x_mim - UNIT_CAP - 0.6, bottom + UNIT_CAP / 2))
+        squares.append(square.moved(x_mim - UNIT_CAP, bottom))
+    box(side, "TopMetal1", squares[0].left, squares[0].top, squares[0].right, squares[-1].bottom)
+    box(side, "TopMetal1", squares[0].left, Y_SPINE, -SPINE_X, Y_SPINE + 1.64)
 
     # substrate ties beside the bank
-    x_plate = x_mim - max(UNIT_CAP, FIXED_CAP) - 0.6
+    x_plate = x_mim - UNIT_CAP - 0.6
     x_tie = x_plate - 0.5 - TIE
     place(side, pcell("ptap1", w=um(TIE), l=um(Y_BANK - Y_BANK_BOTTOM)), x_tie, Y_BANK_BOTTOM)
     box(side, "Metal1", x_tie + 0.08, Y_VSS, x_tie + TIE - 0.08, Y_BANK)
@@ -216,9 +214,6 @@ def draw_side():
         switch.gate_head(side, 0, y_gate)
         hline(side, "Metal1", x_line[bit] - 0.15, switch.gates[0], y_gate, 0.2)
         stack(side, x_line[bit], y_gate, "Metal1", "Metal2")
-    x_left, y = plates[-1]
-    stack(side, x_tie + TIE / 2, y, "Metal1", "Metal5", rows=2)
-    hline(side, "Metal5", x_tie + TIE / 2 - 0.3, x_left + 0.5, y, 0.6)
 
     # band lines down to their buses
     y_first = plates[0][1] - SWITCH_W / 2 - 0.45
@@ -328,7 +323,6 @@ def draw_core():
     y_track = {net: Y_CHANNEL + n * TRACK_PITCH for n, net in enumerate(["o1p", "o2p", "o3p", "o1n", "o2n", "o3n"])}
     for net, y in y_track.items():
         hline(core, "Metal3", centres[0] - SPINE_X - 0.5, centres[-1] + SPINE_X + 0.5, y, TRACK_W)
-        label(core, "Metal3", net, centres[0] - SPINE_X - 0.3, y)
 
     # taps: outputs on the spines, inputs on the drops; stage 1 takes stage 3 crossed
     for n, x in enumerate(centres):
@@ -336,6 +330,12 @@ def draw_core():
         inp, inn = (nets[2 * n - 2], nets[2 * n - 1]) if n else ("o3n", "o3p")
         for net, x_tap in ((outp, x - SPINE_X), (outn, x + SPINE_X), (inp, x - DROP_X), (inn, x + DROP_X)):
             stack(core, x_tap, y_track[net], "Metal3", "Metal4")
+
+    # ring ports: each output spine goes on up to the top edge, where the buffers' inputs will sit
+    for n, x in enumerate(centres):
+        for net, x_port in ((nets[2 * n], x - SPINE_X), (nets[2 * n + 1], x + SPINE_X)):
+            vline(core, "Metal4", x_port, Y_LOAD, Y_TOP, 0.5)
+            label(core, "Metal4", net, x_port, Y_TOP - 0.25)
 
     # supplies and control lines
     hline(core, "Metal3", left, right, Y_VDD, RAIL_W)
