@@ -19,7 +19,7 @@ xbuf vdd o3p o3n en clk_out vss pearl_buf
 xdiv vdd clk_out div_out vss pearl_div8
 .ends
 
-.param vtune = 0.95 vsw = 0.85 slow = 1
+.param vtune = 0.87 vsw = 0.85 slow = 1
 vsupply vdd 0 {vdd}
 ven enable 0 pwl(0 0 2n 0 2.1n {vdd})
 ren enable en 1k

@@ -4,14 +4,14 @@ PEARL load PMOS threshold by constant current
 vsupply vdd 0 {vdd}
 vdrain vdd drain 0.05
 vgate vdd gate 0
-xload drain gate vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4 m=1
+xload drain gate vdd vdd sg13_lv_pmos w=18u l=0.3u ng=4 m=1
 
 .control
 set num_threads=1
 dc vgate 0 1 1m
 let current = -i(vdrain)
 let found = -1
-meas dc found when current=3.333u
+meas dc found when current=6u
 if found <= 0
   echo "vtp: no crossing"
   quit 1

@@ -6,12 +6,13 @@ xdummy1 vdd o1p o1n vss pearl_bufdummy
 xdummy2 vdd o2p o2n vss pearl_bufdummy
 
 * ESTIMATED WIRE OUTSIDE THE CORE
-* The core's ring ports sit on its top edge and the buffer and dummies are not drawn yet: about 60 um of
-* Metal4 at 0.16 fF/um from each port to its input. Removed once this level is drawn.
-cwire1p o1p vss 10f
-cwire1n o1n vss 10f
-cwire2p o2p vss 10f
-cwire2n o2n vss 10f
-cwire3p o3p vss 10f
-cwire3n o3n vss 10f
+* The ring ports sit on the core's top edge, and the buffer and the dummies go in a row above it, each over
+* its own stage. About 25 um of Metal4 at 0.16 fF/um from each port to its input capacitors, with the via
+* stacks: 5 fF a node. Removed once this level is drawn.
+cwire1p o1p vss 5f
+cwire1n o1n vss 5f
+cwire2p o2p vss 5f
+cwire2n o2n vss 5f
+cwire3p o3p vss 5f
+cwire3n o3n vss 5f
 .ends
