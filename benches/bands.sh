@@ -1,16 +1,22 @@
 #!/bin/sh
 set -e
 table="$SIGNOFF_DIR/bands.table"
+windows="/usr/bin/python3 tools/windows.py"
 : > "$table"
 
-for vtune in 0.65 0.8 0.95; do
-    for band in 0 1 2 3 4 5 6 7; do
-        start=$(awk "BEGIN { print (55 + 6 * $band) * 1e-9 }")
-        stop=$(awk "BEGIN { print (59 + 6 * $band) * 1e-9 }")
-        line=$(/usr/bin/python3 tools/waves.py freq "$SIGNOFF_DIR/bands_$vtune" --from "$start" --to "$stop" \
+slots=$($windows slots --settle frequency_settle frequency_slot frequency_slot frequency_slot frequency_slot \
+    frequency_slot frequency_slot frequency_slot frequency_slot)
+for point in bottom mid top; do
+    vtune=$($windows value "vtune_$point")
+    band=0
+    while read -r start stop; do
+        line=$(/usr/bin/python3 tools/waves.py freq "$SIGNOFF_DIR/bands_$point.txt" --from "$start" --to "$stop" \
             --signal d3 --level 0)
         echo "$band $vtune ${line#*= }" >> "$table"
-    done
+        band=$((band + 1))
+    done <<EOF
+$slots
+EOF
 done
 
 /usr/bin/python3 tools/waves.py bands "$table"

@@ -1,3 +1,5 @@
 #!/bin/sh
 set -e
-/usr/bin/python3 tools/waves.py freq "$SIGNOFF_DIR/core.txt" --from 40e-9 --signal ring --level 0
+steady=$(/usr/bin/python3 tools/windows.py value core_steady)
+
+/usr/bin/python3 tools/waves.py freq "$SIGNOFF_DIR/core.txt" --from "$steady" --signal ring --level 0

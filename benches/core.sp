@@ -6,8 +6,10 @@ PEARL ring core alone from enable, band 3 at mid control, biased by the replica 
 .include $ROOT/build/xschem/pearl_bufdummy.spice
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_core.spice
+.include $ROOT/benches/windows.inc
 
-.param vtune = 0.8
+.param vtune = {vtune_mid}
+.csparam core_stop = {core_steady + 20n}
 
 * SUPPLY, ENABLE AND FINE CONTROL
 vsupply vdd 0 {vdd}
@@ -42,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(o3p) v(o3n)
-tran 10p 60n 0 10p
+tran 10p $&core_stop 0 10p
 let ring = v(o3p) - v(o3n)
 wrdata core.txt ring
 .endc

@@ -3,12 +3,13 @@ PEARL stage gain at balance, in the closed ring biased by the replica loop
 .include $ROOT/spice/pearl_stage.spice
 .include $ROOT/spice/pearl_core.spice
 .include $ROOT/spice/pearl_replica.spice
+.include $ROOT/benches/windows.inc
 
 * SUPPLY AND CONTROLS
 vsupply vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 1k
-vfine vdd fine 0.65
+vfine vdd fine {vtune_bottom}
 rfine fine vctrl 2k
 rband0 vdd b0 1k
 rband1 vdd b1 1k
@@ -32,8 +33,9 @@ iinjn 0 o1n dc 0 ac -0.5u
 
 .control
 set num_threads=1
-foreach window 0.65 0.95
-  alter vfine dc = $window
+foreach point bottom top
+  let run_vtune = vtune_$point
+  alter vfine dc = $&run_vtune
   ac dec 10 100k 10meg
   let d1 = v(o1p) - v(o1n)
   let d2 = v(o2p) - v(o2n)
@@ -45,7 +47,7 @@ foreach window 0.65 0.95
   meas ac found2 find gain2 at=1meg
   meas ac found3 find gain3 at=1meg
   if found2 <= 0 or found3 <= 0
-    echo "gain: no measure at vtune = $window"
+    echo "gain: no measure at the $point of the window"
     quit 1
   end
   echo "stage_gain = $&found2"

@@ -6,8 +6,9 @@ PEARL supply current with en low
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
 .include $ROOT/spice/pearl_vco.spice
+.include $ROOT/benches/windows.inc
 
-.param vtune = 0.8 push = 0
+.param vtune = {vtune_mid} push = 0
 vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
 vband2 band2 0 0

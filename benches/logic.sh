@@ -11,9 +11,13 @@ for corner in tt ss_cold ss_hot ff_cold ff_hot; do
     fi
 done
 
+bottom=$(/usr/bin/python3 tools/windows.py value vtune_bottom)
+top=$(/usr/bin/python3 tools/windows.py value vtune_top)
+
 mkdir -p "$out"
 iverilog -g2012 -Wall -Wno-timescale -o "$out/logic.vvp" -s pearl_search_tb \
-    -Ppearl_search_tb.PARAMS_DIR="\"$params\"" \
+    -Ppearl_search_tb.PARAMS_DIR="\"$params\"" -Ppearl_search_tb.VTUNE_BOTTOM="$bottom" \
+    -Ppearl_search_tb.VTUNE_TOP="$top" \
     tb/search_reference.sv tb/unknown_monitor.sv tb/search_cases.sv tb/search_corner.sv tb/pearl_search_tb.sv \
     model/pearl_vco_model.sv rtl/pearl_search.sv
 

@@ -4,6 +4,7 @@ PEARL replica-bias loop gain and phase at both ends of the fine range
 .include $ROOT/spice/pearl_core.spice
 .include $ROOT/spice/pearl_ring.spice
 .include $ROOT/spice/pearl_replica.spice
+.include $ROOT/benches/windows.inc
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -13,7 +14,7 @@ Ven enable 0 {vdd}
 Ren enable en 1k
 
 * FINE CONTROL, vtune below vdd, stepped by the control block
-Vtune vdd tune 0.65
+Vtune vdd tune {vtune_bottom}
 Rtune tune vctrl 1k
 
 * BAND 3
@@ -42,8 +43,9 @@ xringcopy vdd vctrl vamp kick b0 b1 b2 c1p c1n c2p c2n c3p c3n 0 pearl_ring
 
 .control
 set num_threads=1
-foreach window 0.65 0.95
-  alter vtune dc = $window
+foreach point bottom top
+  let run_vtune = vtune_$point
+  alter vtune dc = $&run_vtune
   ac dec 40 10k 10G
   let gain = -v(vamp)/v(vbn)
   let gaindb = db(gain)
@@ -51,20 +53,20 @@ foreach window 0.65 0.95
 
   * A loop with the wrong sign starts near 180 degrees
   if abs(phase[0]) > 45
-    echo "loop: positive feedback at vtune = $window"
+    echo "loop: positive feedback at the $point of the window"
     quit 1
   end
 
   let crossing = -1
   meas ac crossing when gaindb=0 fall=1
   if crossing <= 0
-    echo "loop: no unity-gain crossing at vtune = $window"
+    echo "loop: no unity-gain crossing at the $point of the window"
     quit 1
   end
   let crossphase = 1000
   meas ac crossphase find phase at=crossing
   if crossphase > 999
-    echo "loop: no phase at the crossing at vtune = $window"
+    echo "loop: no phase at the crossing at the $point of the window"
     quit 1
   end
 

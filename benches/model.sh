@@ -3,6 +3,7 @@ set -euo pipefail
 root=$PWD
 dir=$SIGNOFF_DIR
 fit="/usr/bin/python3 $root/tools/model_fit.py"
+windows="/usr/bin/python3 $root/tools/windows.py"
 params="$dir/pearl_vco_model.txt"
 
 fail() {
@@ -35,13 +36,14 @@ model_run() {
 
 # BLOCK RUNS AND FIT
 # The six runs are independent and go side by side, one ngspice process each.
+schedule=$($fit runs)
+vtunes=$($fit vtunes)
 runs=()
-for run in "0.8 1 101n" "0.65 7 71n" "0.95 7 71n" "0.725 1 59n" "0.875 1 59n"; do
-    read -r vtune code2 stop <<< "$run"
+while read -r vtune code2 stop; do
     prepare model_ring "model_ring_$vtune" -e "s|\$VTUNE|$vtune|g" -e "s|\$CODE2|$code2|g" -e "s|\$STOP|$stop|g"
     start "model_ring_$vtune"
-done
-prepare model_admittance model_admittance
+done <<< "$schedule"
+prepare model_admittance model_admittance -e "s|\$VTUNES|$vtunes|g"
 start model_admittance
 
 status=0
@@ -69,10 +71,13 @@ done <<< "$points"
 $fit compare "$dir/model.table" "$dir/transistors.table"
 
 # SEARCH AT MID CONTROL
+bottom=$($windows value vtune_bottom)
+mid=$($windows value vtune_mid)
+top=$($windows value vtune_top)
 iverilog -g2012 -o "$dir/search_tb.vvp" model/pearl_vco_model.sv rtl/pearl_search.sv tb/pearl_search_model_tb.sv
-vctrl=$(awk "BEGIN { print $SIGNOFF_VDD - 0.8 }")
+vctrl=$(awk "BEGIN { print $SIGNOFF_VDD - $mid }")
 vvp -n "$dir/search_tb.vvp" +params="$params" +vctrl="$vctrl" > "$dir/search.log" 2>&1 || fail "the search failed, see $dir/search.log"
 band=$($fit value "$dir/search.log" search_band)
-model_run "$band" 0.65 "$dir/search_lo.log"
-model_run "$band" 0.95 "$dir/search_hi.log"
+model_run "$band" "$bottom" "$dir/search_lo.log"
+model_run "$band" "$top" "$dir/search_hi.log"
 $fit margin "$dir/search.log" "$dir/search_lo.log" "$dir/search_hi.log"

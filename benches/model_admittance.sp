@@ -4,10 +4,11 @@ PEARL model bench, admittance of a ring node in band 0 and with each bank bit on
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
+.include $ROOT/benches/windows.inc
 
 * SUPPLY, ENABLE, CONTROL AND BITS
 * The core's bits are driven here directly, so a slip in the levels above it is not copied into the fit.
-.param vtune = 0.8 bit0 = 0 bit1 = 0 bit2 = 0
+.param vtune = {vtune_mid} bit0 = 0 bit1 = 0 bit2 = 0
 vsupply vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 1k
@@ -48,11 +49,12 @@ vprobe1n probe1n 0 dc 0 ac 1 180
 chold3p o3p 0 1u
 chold3n o3n 0 1u
 
+* model.sh fills in the model's control points.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach point 0.65 0.725 0.8 0.875 0.95
+foreach point $VTUNES
   alterparam vtune = $point
   foreach code 0 1 2 4
     alterparam bit0 = 0

@@ -6,17 +6,21 @@ PEARL phase noise, band 3 at mid control: impulse-response ISF of a ring node an
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
 .include $ROOT/spice/pearl_vco.spice
+.include $ROOT/benches/windows.inc
 
-.param vtune = 0.8 push = 0
+.param vtune = {vtune_mid} push = 0
 vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
 vband2 band2 0 0
 .include $ROOT/benches/harness.inc
 
 * CHARGE IMPULSES INTO A RING NODE
-* 1 fC every 7 7/24 periods from 58 ns, so that successive impulses step through the cycle in 24ths.
+* 1 fC every 7 7/24 periods from steady, so that successive impulses step through the cycle in 24ths. The run
+* is written from 8 ns before the first impulse and ends 6.5 ns after the last.
 .param charge = 1f width = 5p spacing = 2.9363n
-iisf 0 xvco.o1p pulse(0 {charge / width} 58n 1p 1p {width - 1p} {spacing})
+iisf 0 xvco.o1p pulse(0 {charge / width} {steady} 1p 1p {width - 1p} {spacing})
+.csparam isf_start = {steady - 8n}
+.csparam isf_stop = {steady + 74n}
 
 * STAGE FIXTURE FOR .NOISE
 * A second bias chain and a stage whose inputs are held at points of the ring's cycle, loaded by the next stage.
@@ -82,7 +86,7 @@ end
 
 alterparam offset = 0
 reset
-tran 5p 132n 50n 5p
+tran 5p $&isf_stop $&isf_start 5p
 wrdata isf.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o3p) v(xvco.o3n) i(vsupply) v(vdd)
 .endc
 .end

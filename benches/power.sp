@@ -1,4 +1,4 @@
-PEARL supply power, band 0 at the top of the fine range
+PEARL supply power, and the buffer and divider at their fastest, band 0 at the top of the fine range
 
 .include $ROOT/spice/pearl_stage.spice
 .include $ROOT/spice/pearl_core.spice
@@ -6,8 +6,10 @@ PEARL supply power, band 0 at the top of the fine range
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
 .include $ROOT/spice/pearl_vco.spice
+.include $ROOT/benches/windows.inc
 
-.param vtune = 0.95 push = 0
+.param vtune = {vtune_top} push = 0
+.csparam power_stop = {steady + 20n}
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
@@ -18,7 +20,7 @@ vband2 band2 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 78n 53n 10p
-wrdata power.txt v(vdd) i(vsupply) v(clk_out)
+tran 10p $&power_stop $&record 10p
+wrdata power.txt v(vdd) i(vsupply) v(clk_out) v(div_out)
 .endc
 .end

@@ -6,8 +6,10 @@ PEARL supply pushing, band 3 at mid control, vdd 50 mV up and down with the cont
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
 .include $ROOT/spice/pearl_vco.spice
+.include $ROOT/benches/windows.inc
 
-.param vtune = 0.8 push = 0
+.param vtune = {vtune_mid} push = 0
+.csparam pushing_stop = {steady + 20n}
 vband0 band0 0 {vdd + push}
 vband1 band1 0 {vdd + push}
 vband2 band2 0 0
@@ -21,7 +23,7 @@ set wr_vecnames
 foreach step 0.05 0 -0.05
   alterparam push = $step
   reset
-  tran 10p 78n 53n 10p
+  tran 10p $&pushing_stop $&record 10p
   wrdata pushing_$step v(clk_out)
   destroy all
 end
@@ -30,7 +32,7 @@ alterparam referred = 0
 foreach step 0.05 -0.05
   alterparam push = $step
   reset
-  tran 10p 78n 53n 10p
+  tran 10p $&pushing_stop $&record 10p
   wrdata pushing_ground_$step v(clk_out)
   destroy all
 end

@@ -3,20 +3,26 @@ set -e
 half=$(awk "BEGIN { print $SIGNOFF_VDD / 2 }")
 waves="/usr/bin/python3 tools/waves.py"
 
+# Shell functions share their variables, so measure and run use names of their own.
 measure() {
-    file="$SIGNOFF_DIR/$1"
-    start=$(awk "BEGIN { print (54.5 + 22 * $2) * 1e-9 }")
-    stop=$(awk "BEGIN { print (75 + 22 * $2) * 1e-9 }")
-    $waves swing "$file" --from "$start" --to "$stop" --pair xvco.o1p,xvco.o1n \
-        --pair xvco.o2p,xvco.o2n --pair xvco.o3p,xvco.o3n
-    $waves duty "$file" --from "$start" --to "$stop" --signal clk_out --level "$half"
-    $waves ratio "$file" --from "$start" --to "$stop" --fast clk_out --slow div_out --level "$half"
+    path="$SIGNOFF_DIR/$1"
+    $waves swing "$path" --from "$2" --to "$3" --pair xvco.o1p,xvco.o1n --pair xvco.o2p,xvco.o2n \
+        --pair xvco.o3p,xvco.o3n --dc-low xvco.vrep --dc-high "$SIGNOFF_VDD"
+    $waves duty "$path" --from "$2" --to "$3" --signal clk_out --level "$half"
+    $waves ratio "$path" --from "$2" --to "$3" --fast clk_out --slow div_out --level "$half"
 }
 
-for slot in 0 1 2 3 4 5 6 7; do
-    measure swing_mid.txt $slot
-done
-for point in 0.65 0.95; do
-    measure "swing_$point" 0
-    measure "swing_$point" 1
-done
+run() {
+    wave=$1
+    shift
+    windows=$(/usr/bin/python3 tools/windows.py slots --settle swing_settle "$@")
+    while read -r start stop; do
+        measure "$wave" "$start" "$stop"
+    done <<EOF
+$windows
+EOF
+}
+
+run swing_mid.txt swing_mid0 swing_mid1 swing_mid2 swing_mid3 swing_mid4 swing_mid5 swing_mid6 swing_mid7
+run swing_bottom.txt swing_bottom0 swing_bottom7
+run swing_top.txt swing_top0 swing_top7

@@ -6,37 +6,67 @@ PEARL swing, duty cycle and division in every band at mid control and in bands 0
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
 .include $ROOT/spice/pearl_vco.spice
+.include $ROOT/benches/windows.inc
 
-* At mid control the codes step 0 to 7 every 22 ns from 53 ns. At the ends band 0 is
-* followed by band 7 at 75 ns. A slot holds three whole divided cycles in band 7 at ss_cold.
-.param vtune = 0.8 push = 0
-.param delay0 = 75n delay1 = 97n delay2 = 141n
-.param width0 = 21.95n width1 = 43.95n width2 = 87.95n
-vband0 band0 0 pulse(0 {vdd} {delay0} 50p 50p {width0} {2 * width0 + 100p})
-vband1 band1 0 pulse(0 {vdd} {delay1} 50p 50p {width1} {2 * width1 + 100p})
-vband2 band2 0 pulse(0 {vdd} {delay2} 50p 50p {width2} {2 * width2 + 100p})
+* BAND SCHEDULE
+* Slot k ends at edge(k+1), where code(k+1) takes over. At mid control the codes step 0 to 7 from record. At
+* the ends every later code is 7, and edge1 moves to the end of the setting's band 0 slot.
+.func bit0(code) {code - 2 * floor(code / 2)}
+.func bit1(code) {floor(code / 2) - 2 * floor(code / 4)}
+.func bit2(code) {floor(code / 4)}
+.param vtune = {vtune_mid} push = 0
+.param code1 = 1 code2 = 2 code3 = 3 code4 = 4 code5 = 5 code6 = 6 code7 = 7
+.param edge1 = {record + swing_mid0}
+.param edge2 = {edge1 + swing_mid1} edge3 = {edge2 + swing_mid2} edge4 = {edge3 + swing_mid3}
+.param edge5 = {edge4 + swing_mid4} edge6 = {edge5 + swing_mid5} edge7 = {edge6 + swing_mid6}
+vband0 band0 0 pwl(0 0 {edge1} 0 {edge1 + 50p} {vdd * bit0(code1)} {edge2} {vdd * bit0(code1)}
++ {edge2 + 50p} {vdd * bit0(code2)} {edge3} {vdd * bit0(code2)} {edge3 + 50p} {vdd * bit0(code3)}
++ {edge4} {vdd * bit0(code3)} {edge4 + 50p} {vdd * bit0(code4)} {edge5} {vdd * bit0(code4)}
++ {edge5 + 50p} {vdd * bit0(code5)} {edge6} {vdd * bit0(code5)} {edge6 + 50p} {vdd * bit0(code6)}
++ {edge7} {vdd * bit0(code6)} {edge7 + 50p} {vdd * bit0(code7)})
+vband1 band1 0 pwl(0 0 {edge1} 0 {edge1 + 50p} {vdd * bit1(code1)} {edge2} {vdd * bit1(code1)}
++ {edge2 + 50p} {vdd * bit1(code2)} {edge3} {vdd * bit1(code2)} {edge3 + 50p} {vdd * bit1(code3)}
++ {edge4} {vdd * bit1(code3)} {edge4 + 50p} {vdd * bit1(code4)} {edge5} {vdd * bit1(code4)}
++ {edge5 + 50p} {vdd * bit1(code5)} {edge6} {vdd * bit1(code5)} {edge6 + 50p} {vdd * bit1(code6)}
++ {edge7} {vdd * bit1(code6)} {edge7 + 50p} {vdd * bit1(code7)})
+vband2 band2 0 pwl(0 0 {edge1} 0 {edge1 + 50p} {vdd * bit2(code1)} {edge2} {vdd * bit2(code1)}
++ {edge2 + 50p} {vdd * bit2(code2)} {edge3} {vdd * bit2(code2)} {edge3 + 50p} {vdd * bit2(code3)}
++ {edge4} {vdd * bit2(code3)} {edge4 + 50p} {vdd * bit2(code4)} {edge5} {vdd * bit2(code4)}
++ {edge5 + 50p} {vdd * bit2(code5)} {edge6} {vdd * bit2(code5)} {edge6 + 50p} {vdd * bit2(code6)}
++ {edge7} {vdd * bit2(code6)} {edge7 + 50p} {vdd * bit2(code7)})
 .include $ROOT/benches/harness.inc
+
+* RUN ENDS
+.csparam stop_mid = {edge7 + swing_mid7}
+.csparam edge_bottom = {record + swing_bottom0}
+.csparam stop_bottom = {record + swing_bottom0 + swing_bottom7}
+.csparam edge_top = {record + swing_top0}
+.csparam stop_top = {record + swing_top0 + swing_top7}
 
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 229n 53n 10p
-wrdata swing_mid.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out)
+tran 10p $&stop_mid $&record 10p
+wrdata swing_mid.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out) v(xvco.vrep)
 destroy all
 
-alterparam delay0 = 75n
-alterparam delay1 = 75n
-alterparam delay2 = 75n
-alterparam width0 = 200n
-alterparam width1 = 200n
-alterparam width2 = 200n
-foreach point 0.65 0.95
-  alterparam vtune = $point
+alterparam code1 = 7
+alterparam code2 = 7
+alterparam code3 = 7
+alterparam code4 = 7
+alterparam code5 = 7
+alterparam code6 = 7
+foreach point bottom top
+  let run_vtune = vtune_$point
+  let run_edge = edge_$point
+  let run_stop = stop_$point
+  alterparam vtune = $&run_vtune
+  alterparam edge1 = $&run_edge
   reset
-  tran 10p 97n 53n 10p
-  wrdata swing_$point v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out)
+  tran 10p $&run_stop $&record 10p
+  wrdata swing_{$point}.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out) v(xvco.vrep)
   destroy all
 end
 .endc

@@ -6,8 +6,10 @@ PEARL tail headroom and loop regulation, band 3 at both ends of the fine range
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
 .include $ROOT/spice/pearl_vco.spice
+.include $ROOT/benches/windows.inc
 
-.param vtune = 0.65 push = 0
+.param vtune = {vtune_bottom} push = 0
+.csparam tails_stop = {steady + 20n}
 vband0 band0 0 {vdd}
 vband1 band1 0 {vdd}
 vband2 band2 0 0
@@ -16,14 +18,15 @@ vband2 band2 0 0
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
-foreach point 0.65 0.95
-  alterparam vtune = $point
+foreach point bottom top
+  let run_vtune = vtune_$point
+  alterparam vtune = $&run_vtune
   reset
   save v(xvco.xring.xcore.xstage1.xpair.tail) v(xvco.xreplica.xhalf.tail) v(xvco.vbn)
   save @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[vdss] @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[ids]
   save @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[vdss] @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[ids]
   save v(xvco.vsense) v(xvco.vref) v(xvco.xamp.first) v(xvco.xamp.tail) @n.xvco.xamp.xm5.nsg13_lv_nmos[vdss]
-  tran 10p 78n 0 10p
+  tran 10p $&tails_stop 0 10p
 
   * Means over whole ring cycles, well after start-up
   let ringds = 0
@@ -32,24 +35,24 @@ foreach point 0.65 0.95
   let repds = 0
   let repsat = 0
   let repid = 0
-  meas tran ringds avg v(xvco.xring.xcore.xstage1.xpair.tail) from=58n to=78n
-  meas tran ringsat avg @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[vdss] from=58n to=78n
-  meas tran ringid avg @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[ids] from=58n to=78n
-  meas tran repds avg v(xvco.xreplica.xhalf.tail) from=58n to=78n
-  meas tran repsat avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[vdss] from=58n to=78n
-  meas tran repid avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[ids] from=58n to=78n
+  meas tran ringds avg v(xvco.xring.xcore.xstage1.xpair.tail) from=$&steady to=$&tails_stop
+  meas tran ringsat avg @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[vdss] from=$&steady to=$&tails_stop
+  meas tran ringid avg @n.xvco.xring.xcore.xstage1.xpair.xm3.nsg13_lv_nmos[ids] from=$&steady to=$&tails_stop
+  meas tran repds avg v(xvco.xreplica.xhalf.tail) from=$&steady to=$&tails_stop
+  meas tran repsat avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[vdss] from=$&steady to=$&tails_stop
+  meas tran repid avg @n.xvco.xreplica.xhalf.xm3.nsg13_lv_nmos[ids] from=$&steady to=$&tails_stop
   let sense = 0
   let ref = 0
   let first = 0
   let amptail = 0
   let inputsat = 0
-  meas tran sense avg v(xvco.vsense) from=58n to=78n
-  meas tran ref avg v(xvco.vref) from=58n to=78n
-  meas tran first avg v(xvco.xamp.first) from=58n to=78n
-  meas tran amptail avg v(xvco.xamp.tail) from=58n to=78n
-  meas tran inputsat avg @n.xvco.xamp.xm5.nsg13_lv_nmos[vdss] from=58n to=78n
+  meas tran sense avg v(xvco.vsense) from=$&steady to=$&tails_stop
+  meas tran ref avg v(xvco.vref) from=$&steady to=$&tails_stop
+  meas tran first avg v(xvco.xamp.first) from=$&steady to=$&tails_stop
+  meas tran amptail avg v(xvco.xamp.tail) from=$&steady to=$&tails_stop
+  meas tran inputsat avg @n.xvco.xamp.xm5.nsg13_lv_nmos[vdss] from=$&steady to=$&tails_stop
   if repid <= 0
-    echo "tails: no replica current at vtune = $point"
+    echo "tails: no replica current at the $point of the window"
     quit 1
   end
   let ringmargin = 1000 * (ringds - ringsat)

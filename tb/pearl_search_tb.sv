@@ -6,6 +6,8 @@ module pearl_search_tb;
     import search_reference::*;
 
     parameter PARAMS_DIR = "model/params";
+    parameter real VTUNE_BOTTOM = -1.0;         // V, ends of the fine-control window, set by benches/logic.sh
+    parameter real VTUNE_TOP = -1.0;
 
     localparam real WATCHDOG_PS = 2.0e9;        // 2 ms
 
@@ -13,11 +15,16 @@ module pearl_search_tb;
 
     always #(REF_PERIOD_PS / 2.0) ref_clk = ~ref_clk;
 
-    search_corner #(.CORNER("tt"),      .PARAMS_DIR(PARAMS_DIR)) tt      (.ref_clk);
-    search_corner #(.CORNER("ss_cold"), .PARAMS_DIR(PARAMS_DIR)) ss_cold (.ref_clk);
-    search_corner #(.CORNER("ss_hot"),  .PARAMS_DIR(PARAMS_DIR)) ss_hot  (.ref_clk);
-    search_corner #(.CORNER("ff_cold"), .PARAMS_DIR(PARAMS_DIR)) ff_cold (.ref_clk);
-    search_corner #(.CORNER("ff_hot"),  .PARAMS_DIR(PARAMS_DIR)) ff_hot  (.ref_clk);
+    search_corner #(.CORNER("tt"),      .PARAMS_DIR(PARAMS_DIR), .VTUNE_BOTTOM(VTUNE_BOTTOM), .VTUNE_TOP(VTUNE_TOP))
+        tt (.ref_clk);
+    search_corner #(.CORNER("ss_cold"), .PARAMS_DIR(PARAMS_DIR), .VTUNE_BOTTOM(VTUNE_BOTTOM), .VTUNE_TOP(VTUNE_TOP))
+        ss_cold (.ref_clk);
+    search_corner #(.CORNER("ss_hot"),  .PARAMS_DIR(PARAMS_DIR), .VTUNE_BOTTOM(VTUNE_BOTTOM), .VTUNE_TOP(VTUNE_TOP))
+        ss_hot (.ref_clk);
+    search_corner #(.CORNER("ff_cold"), .PARAMS_DIR(PARAMS_DIR), .VTUNE_BOTTOM(VTUNE_BOTTOM), .VTUNE_TOP(VTUNE_TOP))
+        ff_cold (.ref_clk);
+    search_corner #(.CORNER("ff_hot"),  .PARAMS_DIR(PARAMS_DIR), .VTUNE_BOTTOM(VTUNE_BOTTOM), .VTUNE_TOP(VTUNE_TOP))
+        ff_hot (.ref_clk);
 
     search_cases cases (.ref_clk);
 
@@ -50,6 +57,11 @@ module pearl_search_tb;
         $display("unknown_outputs = %0d", unknowns);
         $finish;
     end
+
+    initial
+        if (!(VTUNE_BOTTOM > 0.0 && VTUNE_TOP > VTUNE_BOTTOM))
+            $fatal(1, "pearl_search_tb: no fine-control window, VTUNE_BOTTOM %0.3f and VTUNE_TOP %0.3f", VTUNE_BOTTOM,
+                   VTUNE_TOP);
 
     initial begin
         #(WATCHDOG_PS);

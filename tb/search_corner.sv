@@ -3,7 +3,9 @@
 
 module search_corner #(
     parameter CORNER     = "tt",
-    parameter PARAMS_DIR = "model/params"
+    parameter PARAMS_DIR = "model/params",
+    parameter real VTUNE_BOTTOM = 0.0,
+    parameter real VTUNE_TOP = 0.0
 ) (
     input logic ref_clk
 );
@@ -11,7 +13,7 @@ module search_corner #(
     import search_reference::*;
 
     localparam     PARAMS         = {PARAMS_DIR, "/", CORNER, ".txt"};
-    localparam int POINTS         = 7;          // vtune 0.65 to 0.95 V
+    localparam int POINTS         = 7;          // from the bottom to the top of the fine-control window
     localparam int TIMEOUT_CYCLES = 1600;
     localparam int START_CYCLES   = 25;         // 160 ns, past the VCO's start-up
     localparam int SETTLE_CYCLES  = 4;
@@ -101,7 +103,7 @@ module search_corner #(
         #30ns rst_n = 1'b1;
 
         for (int point = 0; point < POINTS; point++) begin
-            vtune = 0.65 + 0.05 * point;
+            vtune = VTUNE_BOTTOM + (VTUNE_TOP - VTUNE_BOTTOM) * point / (POINTS - 1);
             vctrl = vco.vdd - vtune;
             #100ns;
             check(done === 1'b0, $sformatf("vtune %0.2f: done is %b after 100 ns with en low", vtune, done));

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import model_fit  # noqa: E402
 import wavefile  # noqa: E402
+import windows  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP = 10e-12
@@ -22,6 +23,13 @@ T_EN = 2.05e-9       # en through vdd/2
 
 
 # HELPERS
+
+@pytest.fixture(autouse=True)
+def fixed_windows():
+    model_fit.use(windows.read(ROOT / "tests/cases/windows.inc"))
+    yield
+    model_fit.use(windows.read())
+
 
 write_waves = wavefile.write
 
@@ -93,7 +101,7 @@ def write_admittance(folder, sign=1.0):
 # RING RUNS
 
 def test_windows_follow_the_schedule():
-    assert model_fit.windows(0.8)[0] == (3, 53e-9, 59e-9)
+    assert model_fit.windows(0.8)[0] == (3, pytest.approx(53e-9), pytest.approx(59e-9))
     assert model_fit.windows(0.8)[1] == (0, pytest.approx(61e-9), pytest.approx(65e-9))
     assert model_fit.windows(0.8)[7] == (7, pytest.approx(97e-9), pytest.approx(101e-9))
     assert [band for band, _, _ in model_fit.windows(0.95)] == [3, 0, 7]
@@ -296,6 +304,31 @@ def test_margin():
     assert model_fit.margin(2.6, 3.6) == pytest.approx(-10.0)
     with pytest.raises(model_fit.FitError):
         model_fit.margin(3.0, 2.0)
+
+
+def test_points_and_runs_follow_the_window(tmp_path, capsys):
+    assert model_fit.POINTS == (0.65, 0.725, 0.8, 0.875, 0.95)
+    assert model_fit.main(["runs"]) == 0
+    runs = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert {vtune: (code, float(stop)) for vtune, code, stop in runs} == {
+        "0.65": ("7", pytest.approx(71e-9)), "0.725": ("1", pytest.approx(59e-9)), "0.8": ("1", pytest.approx(101e-9)),
+        "0.875": ("1", pytest.approx(59e-9)), "0.95": ("7", pytest.approx(71e-9))}
+    path = tmp_path / "windows.inc"
+    path.write_text(".param vtune_bottom = 0.55\n.param vtune_mid = 0.7\n.param vtune_top = 0.85\n.param record = 50n\n"
+                    ".param frequency_slot = 5n\n.param frequency_settle = 2n\n")
+    model_fit.use(windows.read(path))
+    assert model_fit.POINTS == (0.55, 0.625, 0.7, 0.775, 0.85)
+    assert model_fit.windows(0.7)[2] == (1, pytest.approx(62e-9), pytest.approx(65e-9))
+    assert model_fit.main(["vtunes"]) == 0
+    assert capsys.readouterr().out == "0.55 0.625 0.7 0.775 0.85\n"
+
+
+def test_window_that_does_not_rise_fails(tmp_path):
+    path = tmp_path / "windows.inc"
+    path.write_text(".param vtune_bottom = 0.95\n.param vtune_mid = 0.8\n.param vtune_top = 0.65\n.param record = 53n\n"
+                    ".param frequency_slot = 6n\n.param frequency_settle = 2n\n")
+    with pytest.raises(windows.WindowError):
+        model_fit.use(windows.read(path))
 
 
 def test_table_round_trip(tmp_path):

@@ -116,6 +116,35 @@ def test_swing_per_pair(tmp_path, capsys, order):
     assert result["swing_mv"] == [pytest.approx(value, abs=0.5) for value in expected]
 
 
+def swing_table(path, low):
+    time = np.arange(0, 4e-9, STEP)
+    wave = np.sin(2 * np.pi * 1e9 * time + 0.3)
+    columns = {"ap": 0.9 + 0.2 * wave, "an": 0.9 - 0.2 * wave, "bp": 0.9 - 0.175 * wave, "bn": 0.9 + 0.175 * wave,
+               "v(xvco.vrep)": low(time)}
+    return table(path, time, columns)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_ratio_over_the_dc_swing(tmp_path, capsys, order):
+    # vrep is 0.8 V inside the window and 0.2 V outside it, so only the window's mean gives Vsw = 0.4 V
+    path = swing_table(tmp_path / "w.txt", lambda time: np.where((time > 1e-9) & (time < 3e-9), 0.8, 0.2))
+    pairs = ["ap,an", "bp,bn"][::order]
+    result = figures(capsys, "swing", path, "--from", 1.2e-9, "--to", 2.8e-9, "--pair", pairs[0], "--pair", pairs[1],
+                     "--dc-low", "xvco.vrep", "--dc-high", 1.2)
+    assert result["swing_mv"] == [pytest.approx(value, abs=0.5) for value in [400, 350][::order]]
+    assert result["peak_ratio"] == [pytest.approx(value, abs=2e-3) for value in [1.0, 0.875][::order]]
+
+
+def test_peak_ratio_without_dc_swing_fails(tmp_path, capsys):
+    path = swing_table(tmp_path / "w.txt", lambda time: np.full_like(time, 1.3))
+    argv = ["swing", path, "--pair", "ap,an", "--dc-low", "xvco.vrep", "--dc-high", "1.2"]
+    assert waves.main(argv) == 1
+    assert capsys.readouterr().out == ""
+    assert waves.main(argv[:4] + ["--dc-low", "xvco.vrep"]) == 1
+    assert waves.main(argv[:4] + ["--dc-low", "vrep2", "--dc-high", "1.2"]) == 1
+    assert capsys.readouterr().out == ""
+
+
 def test_power_over_whole_cycles(tmp_path, capsys):
     time = np.arange(0, 6e-9, STEP)
     current = -5e-3 * (1 + 0.5 * np.sin(2 * np.pi * 1e9 * time))
@@ -257,6 +286,17 @@ def test_bands(tmp_path, capsys, order):
     assert result["cover_hi_ghz"] == [pytest.approx(2.90)]
     assert result["overlap_pct"] == [pytest.approx(value, abs=0.01) for value in OVERLAPS[::order]]
     assert result["p_mid"] == [pytest.approx(75, abs=0.01)] + [pytest.approx(25, abs=0.01)] * 7
+    # f = low + (high - low) (v / 1.2)^2 has the slope (high - low) / 1.2 at v = 0.6
+    slopes = [1e3 * (high - low) / 1.2 * (-1 if band == 0 else 1)
+              for band, (low, high) in enumerate(RANGES[::order])]
+    assert result["kvco_mhz_v"] == [pytest.approx(slope, rel=1e-4) for slope in slopes]
+
+
+def test_kvco_through_unequal_points():
+    # f = 2 + 3 (v - 0.6) + 5 (v - 0.6)^2 has slope 3 GHz/V at 0.6 V, from any three points
+    curve = lambda v: 2 + 3 * (v - 0.6) + 5 * (v - 0.6) ** 2
+    assert waves.kvco(*[(v, curve(v)) for v in (0.5, 0.6, 0.9)]) == pytest.approx(3000)
+    assert waves.kvco(*[(v, 2 + 0.4 * v) for v in (0.65, 0.8, 0.95)]) == pytest.approx(400)
 
 
 def test_bands_without_2p5_cover_nothing(tmp_path, capsys):
@@ -316,6 +356,15 @@ def test_bad_band_table_fails(tmp_path, capsys, line):
         waves.bands(str(path))
     assert waves.main(["bands", str(path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_band_without_a_mid_point_fails(tmp_path):
+    path = tmp_path / "bands.txt"
+    band_table(path, RANGES)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("2 0.60")) + "\n")
+    with pytest.raises(waves.WaveError, match="band 2 has no point at mid control"):
+        waves.bands(str(path))
 
 
 def test_band_with_too_few_points_fails(tmp_path):

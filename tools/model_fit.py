@@ -6,32 +6,36 @@ from pathlib import Path
 import numpy as np
 
 import waves
+import windows as window_file
 
 TARGET_GHZ = 2.5
-MID = 0.8
-LOW, HIGH = 0.65, 0.95
-POINTS = (0.65, 0.725, 0.8, 0.875, 0.95)
 REFERENCE = 3                       # band of f_ref
 BITS = (1, 2, 4)                    # codes with one bank bit on
-
-# RING RUNS
-# Each transient holds band 3 from enable to 59 ns and then steps through its codes every 6 ns.
-# The first 2 ns after a step are left for the ring to settle.
-SCHEDULE = {
-    0.65: (3, 0, 7),
-    0.725: (3,),
-    0.8: (3, 0, 1, 2, 4, 5, 6, 7),
-    0.875: (3,),
-    0.95: (3, 0, 7),
-}
-FIRST_WINDOW = (53e-9, 59e-9)
-SLOT = 6e-9
-SETTLE = 2e-9
 FULL_SWING = 0.1                    # clk_out must pass within 10% of each rail
 
 
 class FitError(Exception):
     pass
+
+
+# CONTROL POINTS AND RING RUNS
+# The five points are the ends and the middle of the fine-control window and the two points halfway between.
+# Each transient holds band 3 from enable to the end of the first slot and then steps through its codes every
+# slot, and the ring is counted from the settling time after each step.
+
+def use(values):
+    global LOW, MID, HIGH, POINTS, SCHEDULE, FIRST_WINDOW, SLOT, SETTLE
+    LOW, MID, HIGH = (window_file.value(values, f"vtune_{name}") for name in ("bottom", "mid", "top"))
+    if not LOW < MID < HIGH:
+        raise window_file.WindowError(f"the fine-control window {LOW:g}, {MID:g}, {HIGH:g} does not rise")
+    POINTS = (LOW, round((LOW + MID) / 2, 6), MID, round((MID + HIGH) / 2, 6), HIGH)
+    SCHEDULE = {LOW: (3, 0, 7), POINTS[1]: (3,), MID: (3, 0, 1, 2, 4, 5, 6, 7), POINTS[3]: (3,), HIGH: (3, 0, 7)}
+    SLOT = window_file.value(values, "frequency_slot")
+    SETTLE = window_file.value(values, "frequency_settle")
+    FIRST_WINDOW = (window_file.value(values, "record"), window_file.value(values, "record") + SLOT)
+
+
+use(window_file.read())
 
 
 def windows(vtune):
@@ -45,6 +49,15 @@ def windows(vtune):
 
 def ring_name(vtune):
     return f"ring_{vtune:g}"
+
+
+def ring_runs():
+    """vtune, second code and stop time of each ring run, for benches/model_ring.sp."""
+    runs = []
+    for vtune, codes in SCHEDULE.items():
+        second = codes[2] if len(codes) > 2 else 1
+        runs.append(f"{vtune:g} {second} {FIRST_WINDOW[1] + SLOT * (len(codes) - 1):.6g}")
+    return runs
 
 
 def ring_frequencies(folder):
@@ -298,6 +311,9 @@ def parser():
     sub = commands.add_parser("points")
     sub.add_argument("table")
 
+    commands.add_parser("runs")
+    commands.add_parser("vtunes")
+
     sub = commands.add_parser("compare")
     sub.add_argument("model")
     sub.add_argument("transistors")
@@ -321,6 +337,10 @@ def run(args):
         return figures
     if args.command == "points":
         return [f"{band} {vtune:g}" for band, vtune in comparison_points(read_table(args.table))]
+    if args.command == "runs":
+        return ring_runs()
+    if args.command == "vtunes":
+        return [" ".join(f"{vtune:g}" for vtune in POINTS)]
     if args.command == "compare":
         return errors(read_table(args.model), read_table(args.transistors))
     if args.command == "margin":

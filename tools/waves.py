@@ -142,6 +142,14 @@ def swing(waves, pairs):
     return [1e3 * np.max(np.abs(waves.column(p) - waves.column(n))) for p, n in pairs]
 
 
+def peak_ratios(waves, pairs, low, high):
+    """Peak differential swing of each pair over the DC swing, high less the mean of low over the window."""
+    dc = high - average(waves.time, waves.column(low), waves.time[0], waves.time[-1])
+    if dc <= 0:
+        raise WaveError(f"no DC swing: {low} sits {-1e3 * dc:.6g} mV above {high:g} V")
+    return [value / (1e3 * dc) for value in swing(waves, pairs)]
+
+
 def power(waves, current, vdd, clock, level):
     rises = whole_cycles(waves.time, waves.column(clock), level, clock)
     supply = -waves.column(vdd) * waves.column(current)
@@ -284,18 +292,21 @@ def bands(path):
     points = read_bands(path)
 
     # Fine ranges
-    ranges, mids = [], []
+    ranges, mids, slopes = [], [], []
     for band in range(8):
         table = sorted(points.get(band, []))
         vtunes = [v for v, f in table]
         freqs = [f for v, f in table]
         if len(table) < 3 or len(set(vtunes)) != len(vtunes):
             raise WaveError(f"{path}: band {band} needs 3 or more distinct vtune points")
+        if len(table) % 2 == 0:
+            raise WaveError(f"{path}: band {band} has no point at mid control, the median of its vtune points")
         low, high = sorted((freqs[0], freqs[-1]))
         if high <= low:
             raise WaveError(f"{path}: band {band} has no fine range")
         ranges.append((low, high))
         mids.append(np.interp(np.median(vtunes), vtunes, freqs))
+        slopes.append(kvco(table[0], table[len(table) // 2], table[-1]))
 
     # Coverage around 2.5 GHz
     cover = (2.5, 2.5)
@@ -315,7 +326,16 @@ def bands(path):
         figures.append(("overlap_pct", 100 * shared / min(high0 - low0, high1 - low1)))
     for (low, high), mid in zip(ranges, mids):
         figures.append(("p_mid", 100 * (mid - low) / (high - low)))
+    figures += [("kvco_mhz_v", slope) for slope in slopes]
     return figures
+
+
+def kvco(bottom, mid, top):
+    """MHz/V at mid control, the slope there of the parabola through three (vtune, GHz) points."""
+    (v0, f0), (v1, f1), (v2, f2) = bottom, mid, top
+    slope = (f0 * (v1 - v2) / ((v0 - v1) * (v0 - v2)) + f1 * (2 * v1 - v0 - v2) / ((v1 - v0) * (v1 - v2))
+             + f2 * (v1 - v0) / ((v2 - v0) * (v2 - v1)))
+    return 1e3 * slope
 
 
 # COMMAND LINE
@@ -355,6 +375,8 @@ def parser():
 
     sub = command("swing", "swing_mv")
     sub.add_argument("--pair", type=pair, action="append", required=True)
+    sub.add_argument("--dc-low", help="node whose mean over the window is the low level of the DC swing")
+    sub.add_argument("--dc-high", type=float, help="V, the high level of the DC swing")
 
     sub = command("power", "p_mw")
     sub.add_argument("--current", required=True)
@@ -402,7 +424,12 @@ def figures(args):
     if args.command == "duty":
         return [(args.name, duty(waves, args.signal, args.level))]
     if args.command == "swing":
-        return [(args.name, value) for value in swing(waves, args.pair)]
+        found = [(args.name, value) for value in swing(waves, args.pair)]
+        if (args.dc_low is None) != (args.dc_high is None):
+            raise WaveError("--dc-low and --dc-high go together")
+        if args.dc_low is not None:
+            found += [("peak_ratio", value) for value in peak_ratios(waves, args.pair, args.dc_low, args.dc_high)]
+        return found
     if args.command == "power":
         return [(args.name, power(waves, args.current, args.vdd, args.clock, args.level))]
     return startup(waves, args.en, args.kick, args.level, args.pair, args.vbn, args.supply, args.settle)
