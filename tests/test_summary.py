@@ -11,6 +11,7 @@ import summary  # noqa: E402
 
 CASE = Path("tests/cases/summary")
 CONFIG = str(CASE / "crossings.toml")
+BENCHES = "loop startup power vco swing model pushing"
 
 
 @pytest.fixture(autouse=True)
@@ -27,7 +28,7 @@ def copy(tmp_path, name):
 
 def crossings(run, out, log=CASE / "crossings.log"):
     return summary.main(["crossings", str(run), "--config", CONFIG, "--corners", "ss_x,ff_x", "--benches",
-                         "loop startup fast vco", "--command", "signoff sim test", "--log", str(log), "--out", str(out)])
+                         BENCHES, "--command", "signoff sim test", "--log", str(log), "--out", str(out)])
 
 
 def mc(run, out, corners="tt,ff_hot", log=CASE / "mc.log"):
@@ -60,8 +61,11 @@ def test_crossings_names_every_failure(tmp_path):
     assert section(text, "Failures") == [
         "- ff_x, startup: the bench gave no figure (signoff: ngspice: exit code 1; see build/crossings/spec/startup/ff_x/run.log).",
         "- ff_x, loop.pm_deg: 2 of 3 outside at least 60 deg, worst 55 deg (row replica_pm).",
-        "- ff_x, fast.duty_pct: 1 of 1 outside at least 45%, at most 55%, worst 44% (row duty).",
+        "- ff_x, power.duty_pct: 1 of 1 outside at least 45%, at most 55%, worst 44% (row duty).",
         "- ff_x, vco.div_ratio: 1 of 1 outside at least 7.98, at most 8.02, worst 8.0301 (row function).",
+        "- ff_x, swing.swing_mv: 2 of 6 outside at least 300 mV, at most 500 mV, worst 288 mV (row swing).",
+        "- ff_x, model.f_error_pct: 1 of 1 outside at most 3%, worst 3.4% (row model_match).",
+        "- ff_x, model.search_margin_pct: 1 of 1 outside at least 10%, worst 8.5% (row search).",
     ]
     assert "\n    signoff sim test\n" in text
     assert re.search(r"from the schematic netlists, in this run of \d{4}-\d\d-\d\d:", text)
@@ -74,7 +78,10 @@ def test_crossings_figures_per_corner(tmp_path):
     corner = text.split("### ss_x\n", 1)[1].split("###", 1)[0]
     assert "| loop | pm_deg | 71.5, 88.2 | deg | at least 60 deg | replica_pm | met |" in corner
     assert "| startup | kick_margin_ns | 12.5 |  |  |  | printed, no row |" in corner
-    assert "| fast | div_ratio | 8.0001 |  | at least 7.98, at most 8.02 | divider | met |" in corner
+    assert "| power | div_ratio | 8.0001 |  | at least 7.98, at most 8.02 | divider | met |" in corner
+    assert "| swing | peak_ratio | 0.62, 0.61, 0.6, 0.55, 0.54, 0.53 |  |  |  | printed, no row |" in corner
+    assert "| model | f_error_pct | 2.2 | % | at most 3% | model_match | met |" in corner
+    assert "| model | t_start_ns | 24.1 |  |  |  | printed, no row |" in corner
     assert "| startup | | | | | | **failed**, no figure |" in text.split("### ff_x\n", 1)[1]
     assert [line.split("|")[2].strip() for line in corner.splitlines() if line.startswith("| loop ")] == ["pm_deg", "crossing", "ugf_mhz"]
 
@@ -83,9 +90,32 @@ def test_row_bound_elsewhere_is_not_a_failure(tmp_path):
     out = tmp_path / "crossings.md"
     crossings(CASE / "crossings", out)
     text = out.read_text()
-    assert section(text, "Outside rows that bind at other corners")[-1].startswith(
-        "- ss_x, vco.f_vco_ghz: 1 of 1 outside at least 2.3 GHz, at most 2.7 GHz, worst 2.91 GHz (row function_tt")
+    bound = section(text, "Rows bound at fewer corners")
+    assert [line for line in bound if line.startswith("| ") and not line.startswith("| Row")] == [
+        "| function_tt | vco.f_vco_ghz | at least 2.3 GHz, at most 2.7 GHz | tt | the centre is bound at typical alone | "
+        "1 of 2, worst 2.91 GHz |",
+        "| power | power.p_mw | at most 11 mW | tt | supply power is bounded at typical | 1 of 2, worst 11.8 mW |",
+        "| pushing | pushing.push_pct | at most 1 %/100mV | tt | a stretch row | 1 of 2, worst 1.3 %/100mV |",
+    ]
+    assert [line for line in bound if line.startswith("- ")] == [
+        "- ss_x, vco.f_vco_ghz: 1 of 1 outside at least 2.3 GHz, at most 2.7 GHz, worst 2.91 GHz (row function_tt, bound at tt).",
+        "- ff_x, power.p_mw: 1 of 1 outside at most 11 mW, worst 11.8 mW (row power, bound at tt).",
+        "- ff_x, pushing.push_pct: 1 of 1 outside at most 1 %/100mV, worst 1.3 %/100mV (row pushing, bound at tt).",
+    ]
     assert "| vco | f_vco_ghz | 2.61 | GHz | at least 2.3 GHz, at most 2.7 GHz | function_tt | met; the row binds at tt alone |" in text
+    assert ("| power | p_mw | 11.8 | mW | at most 11 mW | power | 1 of 1 outside at most 11 mW, worst 11.8 mW, not a failure; "
+            "the row binds at tt alone |") in text
+    assert "| pushing | push_pct | 0.82 | %/100mV | at most 1 %/100mV | pushing | met; the row binds at tt alone; a stretch row |" in text
+
+
+def test_benches_and_where_they_gave_figures(tmp_path):
+    out = tmp_path / "crossings.md"
+    crossings(CASE / "crossings", out)
+    benches = section(out.read_text(), "Benches")
+    assert "| loop | PEARL stub deck for the summary tests | every crossing | none |" in benches
+    assert "| startup | PEARL stub deck for the summary tests | ss_x | ff_x |" in benches
+    assert "| model | the command bash tests/cases/summary/stub.sh | every crossing | none |" in benches
+    assert len([line for line in benches if line.startswith("| ") and not line.startswith("| Bench")]) == 7
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -104,8 +134,10 @@ def test_crossings_met_everywhere_passes(tmp_path):
     spec = run / "spec"
     (spec / "loop" / "ff_x" / "run.log").write_text("pm_deg = 61\npm_deg = 60\n")
     (spec / "startup" / "ff_x" / "post.log").write_text("t_full_ns = 49.9\n")
-    (spec / "fast" / "ff_x" / "post.log").write_text("duty_pct = 45.1\ndiv_ratio = 7.981\n")
+    (spec / "power" / "ff_x" / "post.log").write_text("p_mw = 11.8\nduty_pct = 45.1\ndiv_ratio = 7.981\n")
     (spec / "vco" / "ff_x" / "post.log").write_text("f_vco_ghz = 2.61\ndiv_ratio = 8.0199\n")
+    (spec / "swing" / "ff_x" / "post.log").write_text("swing_mv = 300\nswing_mv = 499.9\nduty_pct = 50\ndiv_ratio = 8\n")
+    (spec / "model" / "ff_x" / "run.log").write_text("f_error_pct = 3\nsearch_margin_pct = 10\n")
     log = tmp_path / "crossings.log"
     lines = (ROOT / CASE / "crossings.log").read_text().splitlines(True)
     log.write_text("".join("startup ff_x: t_full_ns=49.9\n" if line.startswith("startup ff_x:") else line for line in lines))
@@ -139,10 +171,21 @@ def test_run_without_a_result_fails(tmp_path):
 
 def test_missing_borrowed_figure_fails(tmp_path):
     run = copy(tmp_path, "crossings")
-    (run / "spec" / "fast" / "ss_x" / "post.log").write_text("duty_pct = 49.9\ndiv_ratio = failed\n")
+    (run / "spec" / "power" / "ss_x" / "post.log").write_text("p_mw = 9.52\nduty_pct = 49.9\ndiv_ratio = failed\n")
     out = tmp_path / "crossings.md"
     assert crossings(run, out) == 1
-    assert "- ss_x, fast.div_ratio: gave no value (row divider)." in section(out.read_text(), "Failures")
+    assert "- ss_x, power.div_ratio: gave no value (row divider)." in section(out.read_text(), "Failures")
+
+
+def test_missing_swing_or_model_figure_fails(tmp_path):
+    run = copy(tmp_path, "crossings")
+    (run / "spec" / "swing" / "ss_x" / "post.log").write_text("swing_mv = 420\nduty_pct = 50\n")
+    (run / "spec" / "model" / "ss_x" / "run.log").write_text("t_start_ns = 24.1\nf_error_pct = 2.2\n")
+    out = tmp_path / "crossings.md"
+    assert crossings(run, out) == 1
+    failures = section(out.read_text(), "Failures")
+    assert "- ss_x, swing.div_ratio: gave no value (row divider)." in failures
+    assert "- ss_x, model.search_margin_pct: gave no value (row search)." in failures
 
 
 @pytest.mark.parametrize("line", [
@@ -152,6 +195,7 @@ def test_missing_borrowed_figure_fails(tmp_path):
     "no_such_row,ss_x,71.5,deg,schematic",
     "replica_pm,ss_x sample x,71.5,deg,schematic",
     "replica_pm,tt,71.5,deg,schematic",
+    "swing,ss_x sample 1,400,mV,schematic",
 ])
 def test_garbled_values_fail(tmp_path, line):
     run = copy(tmp_path, "crossings")

@@ -16,9 +16,9 @@ PRINTED = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)")
 WHERE = re.compile(r"(\w+)(?: sample (\d+))?")
 REQUIRED = {"corner": ["name", "process", "vdd", "temp"], "bench": ["name"], "spec": ["name", "figure"]}
 
-# The fast bench has no row of its own. Band 0 at the top of the window is one of the settings of the
-# duty and divider rows, so its figures are judged by their limits.
-BORROWED = {"fast.duty_pct": "duty", "fast.div_ratio": "divider"}
+# The power bench's duty cycle and ratio have no row of their own. Band 0 at the top of the window is one of the
+# settings of the duty and divider rows, so they are judged by those rows' limits.
+BORROWED = {"power.duty_pct": "duty", "power.div_ratio": "divider"}
 
 
 class SummaryError(Exception):
@@ -254,6 +254,12 @@ def crossing_figures(out, config, corners, benches, log):
     return figures, failed, netlists(values, lines), signoff
 
 
+def places(given, corners):
+    if given == corners:
+        return "every crossing"
+    return ", ".join(given) or "none"
+
+
 def deck_title(bench):
     if "deck" not in bench:
         return f"the command {bench.get('command', '')}"
@@ -280,25 +286,32 @@ def crossings_note(args):
             "it rather than editing it.", "",
             "The sign-off corners pair the slow MOS corner with the low supply and the fast one with the high supply, "
             "and the rppd and cap_cmim corners follow the MOS corner. The ranges of the specification also allow the "
-            "crossings below, so the shortest bench of each block was run once at each of them. Each bench sets its "
+            "crossings below, so every bench that holds a row at the sign-off corners was run once at each of them, "
+            "the swing bench with the nominal device models in place of its mismatch samples. Each bench sets its "
             "block's hardest case itself, as its title says. The rppd and cap_cmim crossings run at both ends of the "
             "supply, because the hardest supply differs between blocks (the start-up is slowest at the low end, the "
-            "buffer and the divider fastest at the high end) and a corner costs only a few minutes.", "",
+            "buffer and the divider fastest at the high end).", "",
             f"The figures come from {netlist_words(config, kinds)}, in this run of "
             f"{date.isoformat()}:", "", f"    {args.command}", "",
             "Each figure is read from the log of its run as the bench printed it. The signoff command leaves a row "
             "out of its table of row values when any run of that row fails, so the logs are the complete record. "
-            "Each figure is judged against the limits of the "
-            "specification row it belongs to. A figure that no row holds is listed as printed, and a bench that gave "
-            "no figure at a corner is a failure.", "",
+            "Each figure is judged against the limits of the specification row it belongs to, and the power bench's "
+            "duty cycle and ratio, band 0 at the top of the window, against the duty and divider rows. A row that the "
+            "specification binds at fewer corners is judged by its limits here as well, and a value outside them is "
+            "named below but not counted as a failure. A figure that no row holds is listed as printed, and a bench "
+            "that gave no figure at a corner is a failure.", "",
             "## Corners", "",
             "| Corner | MOS | vdd (V) | Temperature (C) | rppd | cap_cmim |", "|---|---|---|---|---|---|"]
     for name in corners:
         corner = corner_table[name]
         text.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
                     f"{corner.get('res', 'typ')} | {corner.get('cap', 'typ')} |")
-    text += ["", "## Benches", "", "| Bench | Deck |", "|---|---|"]
-    text += [f"| {name} | {deck_title(bench_table[name])} |" for name in benches]
+    text += ["", "## Benches", "", "| Bench | Deck | Figures at | No figure at |", "|---|---|---|---|"]
+    for name in benches:
+        missing = [corner for corner, bench, _ in failed if bench == name]
+        given = [corner for corner in corners if corner not in missing]
+        text.append(f"| {name} | {deck_title(bench_table[name])} | {places(given, corners)} | "
+                    f"{', '.join(missing) or 'none'} |")
 
     text += ["", "## Failures", ""]
     text += [f"- {corner}, {bench}: the bench gave no figure (signoff: {words})." for corner, bench, words in failed]
@@ -306,14 +319,29 @@ def crossings_note(args):
              for figure in failures]
     if not failed and not failures:
         text.append("None. Every judged figure is within the limits of its row.")
-    if bound_elsewhere:
-        text += ["", "## Outside rows that bind at other corners", "",
-                 "These rows are bound at fewer corners, for the reason the specification gives, so a value outside "
-                 "them at a crossing is reported here and not counted as a failure.", ""]
+
+    bound = [row for row in config["spec"] if (narrowed(row, signoff) or row.get("stretch"))
+             and any(figure.row is row for figure in figures)]
+    if bound:
+        text += ["", "## Rows bound at fewer corners", "",
+                 "The specification binds these rows at fewer corners or as a stretch, for the reason given. Their "
+                 "figures were printed at every crossing and judged by the row's limits, and a value outside them is "
+                 "named here and not counted as a failure.", "",
+                 "| Row | Figure | Limit | Bound at | Reason | Values outside |", "|---|---|---|---|---|---|"]
+        for row in bound:
+            judged = [figure for figure in figures if figure.row is row]
+            values = [value for figure in judged for value in figure.values]
+            far = [value for value in values if outside(row, value)]
+            words = f"{len(far)} of {len(values)}, worst {quantity(worst(row, far), row)}" if far else "none"
+            text.append(f"| {row['name']} | {row['figure']} | {limit(row)} | "
+                        f"{', '.join(row.get('corners', ['every corner']))} | "
+                        f"{row.get('reason', 'a stretch row')} | {words} |")
+        if bound_elsewhere:
+            text.append("")
         for figure in bound_elsewhere:
             row = figure.row
             text.append(f"- {figure.corner}, {figure.bench}.{figure.name}: {figure.outside} (row {row['name']}, bound "
-                        f"at {', '.join(row.get('corners', ['every corner']))}, {row.get('reason', 'a stretch row')}).")
+                        f"at {', '.join(row.get('corners', ['every corner']))}).")
 
     text += ["", "## Figures", ""]
     for corner in corners:

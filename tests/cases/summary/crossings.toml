@@ -25,10 +25,6 @@ name = "startup"
 deck = "tests/cases/summary/stub.sp"
 
 [[bench]]
-name = "fast"
-deck = "tests/cases/summary/stub.sp"
-
-[[bench]]
 name = "vco"
 deck = "tests/cases/summary/stub.sp"
 
@@ -38,4 +34,12 @@ deck = "tests/cases/summary/stub.sp"
 
 [[bench]]
 name = "power"
+deck = "tests/cases/summary/stub.sp"
+
+[[bench]]
+name = "model"
+command = "bash tests/cases/summary/stub.sh"
+
+[[bench]]
+name = "pushing"
 deck = "tests/cases/summary/stub.sp"

@@ -75,3 +75,23 @@ max = 11
 unit = "mW"
 corners = ["tt"]
 reason = "supply power is bounded at typical"
+
+[[spec]]
+name = "pushing"
+figure = "pushing.push_pct"
+max = 1
+unit = "%/100mV"
+corners = ["tt"]
+stretch = true
+
+[[spec]]
+name = "model_match"
+figure = "model.f_error_pct"
+max = 3
+unit = "%"
+
+[[spec]]
+name = "search"
+figure = "model.search_margin_pct"
+min = 10
+unit = "%"

@@ -1,24 +1,0 @@
-PEARL buffer and divider at their fastest, band 0 at the top of the fine range
-
-.include $ROOT/spice/pearl_stage.spice
-.include $ROOT/spice/pearl_core.spice
-.include $ROOT/spice/pearl_ring.spice
-.include $ROOT/spice/pearl_replica.spice
-.include $ROOT/spice/pearl_div8.spice
-.include $ROOT/spice/pearl_vco.spice
-
-.param vtune = 0.95 push = 0
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-.include $ROOT/benches/harness.inc
-
-.options method=trap reltol=1e-3
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10p 78n 53n 10p
-wrdata fast.txt v(clk_out) v(div_out)
-.endc
-.end
