@@ -9,6 +9,7 @@ NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIG  := signoff/pearl.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/layout/pearl_core.gds
+LAYOUTS := $(sort $(GDS) $(shell grep -ho '"[^"]*\.gds"' signoff/*.toml | tr -d '"'))
 CORNER  ?= tt
 
 .PHONY: all netlists sim test signoff layout logic flow clean
@@ -24,7 +25,8 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(abspath $(@D)) $<
 	@test -s $@
 
-sim: netlists
+# Every target that simulates builds what the configurations name, since signoff stops on a missing layout.
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: netlists layout
@@ -35,11 +37,11 @@ test: netlists layout
 signoff: netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-layout: $(GDS)
+layout: $(LAYOUTS)
 
-$(GDS): layout/pearl_core.py
+build/layout/%.gds: layout/%.py
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout $(PYTHON_EXE) layout/pearl_core.py $@
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout $(PYTHON_EXE) $< $@
 
 # band search bench and reset test, Icarus
 logic:
@@ -52,8 +54,11 @@ flow:
 # CROSSING CORNERS AND MISMATCH, outside CI
 JOBS             ?= 3
 CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ff_wcs_cold_1v08,ff_wcs_cold_1v32,ff_wcs_hot_1v08,ff_wcs_hot_1v32,ss_bcs_cold_1v08,ss_bcs_cold_1v32,ss_bcs_hot_1v08,ss_bcs_hot_1v32
-CROSSING_BENCHES := loop gain startup fast vco bands
-CROSSING_RUN     := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
+# Every bench that holds a row at corners, the swing bench with --samples 0 at the nominal device models.
+# The model bench runs six ngspice processes of its own at each corner.
+CROSSING_BENCHES := vco startup loop bands swing power pushing gain idle model
+CROSSING_RUN     := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	-j $(JOBS) --out build/crossings
 MC_CORNERS       := tt,ff_hot,ss_hot,ss_cold
 MC_SAMPLES       := 30
 MC_RUN           := signoff sim $(CONFIG) swing --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc

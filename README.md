@@ -95,7 +95,9 @@ configuration in signoff/, as CI does:
     make test
 
 Run the benches at the crossing corners, or the swing bench with 30 mismatch seeds at four corners. Both take
-long, stay outside CI and rewrite doc/crossings.md and doc/mismatch.md (JOBS sets the cores):
+long, stay outside CI and rewrite doc/crossings.md and doc/mismatch.md (JOBS sets the cores). The crossing run
+takes every bench that holds a row at corners, the swing bench without mismatch, and its model bench runs six
+ngspice processes of its own at each corner:
 
     make crossings JOBS=8
     make mc JOBS=8
@@ -117,9 +119,9 @@ The project needs ngspice, xschem, Icarus Verilog, Yosys and OpenROAD with OpenR
 $FLOW_HOME, default /opt/orfs/flow), KLayout with its Python module (for /usr/bin/python3 and for $PYTHON_EXE,
 default /opt/eda/bin/python3), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk), GNU make, Python 3 with
 numpy, pytest and matplotlib, and `signoff`, the sign-off command that judges the benches against the
-specification's limits. `.ci/run` installs the Debian packages that are missing and runs `make test`.
-Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in
-signoff/pending, which CI prints.
+specification's limits. `.ci/run` installs the Debian packages that are missing, prints signoff/pending, runs
+the main command `make sim BENCH=vco CORNER=tt` and then `make test`. Only a verdict of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -127,13 +129,13 @@ signoff/pending, which CI prints.
 |---|---|
 | xschem/ | leaf cells, and the generator of the regular bank beside it |
 | spice/ | stage, ring core, replica, ring, divider and whole IP |
-| benches/ | ngspice testbenches, the scripts that measure their waveforms, the crossing-corner and design-run configurations |
+| benches/ | ngspice testbenches, the scripts that measure their waveforms, the bench windows (fine-control points, start and length of the measuring windows), the crossing-corner and design-run configurations |
 | rtl/ | pearl_search, the band search |
 | model/ | pearl_vco_model, the real-number model, and its generated parameter files of each corner |
 | tb/ | SystemVerilog testbenches of the model and the search |
 | flow/ | OpenROAD-flow-scripts configuration, constraints and the flow script of pearl_search |
 | layout/ | the KLayout script of the ring core and the script that draws its picture |
-| tools/ | waveform, phase-noise and model-fit measurements, the own layout rules, the crossing and mismatch summaries, the datasheet plots |
+| tools/ | waveform, phase-noise and model-fit measurements, the reader of the bench windows, the own layout rules, the crossing and mismatch summaries, the datasheet plots |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | tests of the scripts and generators, test cases, planted faults |
 | doc/ | datasheet, design review, design failures |
