@@ -108,6 +108,23 @@ def test_row_bound_elsewhere_is_not_a_failure(tmp_path):
     assert "| pushing | push_pct | 0.82 | %/100mV | at most 1 %/100mV | pushing | met; the row binds at tt alone; a stretch row |" in text
 
 
+def test_part_of_the_crossings_judges_rows_of_every_signoff_corner(tmp_path):
+    # The rows bound at the specification's corners stay bound when only some crossings are run.
+    run = copy(tmp_path, "crossings")
+    values = run / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if ",ss_x," not in line))
+    out = tmp_path / "crossings.md"
+    assert summary.main(["crossings", str(run), "--config", CONFIG, "--corners", "ff_x", "--benches", "swing power",
+                         "--command", "signoff sim test", "--log", str(CASE / "crossings.log"), "--out", str(out)]) == 1
+    text = out.read_text()
+    assert section(text, "Failures") == [
+        "- ff_x, swing.swing_mv: 2 of 6 outside at least 300 mV, at most 500 mV, worst 288 mV (row swing).",
+        "- ff_x, power.duty_pct: 1 of 1 outside at least 45%, at most 55%, worst 44% (row duty).",
+    ]
+    assert [line.split("|")[1].strip() for line in section(text, "Rows bound at fewer corners")
+            if line.startswith("| ") and not line.startswith("| Row")] == ["power"]
+
+
 def test_benches_and_where_they_gave_figures(tmp_path):
     out = tmp_path / "crossings.md"
     crossings(CASE / "crossings", out)

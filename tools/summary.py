@@ -61,7 +61,10 @@ def load(path, within=()):
     includes = data.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
         for key, entries in load(name, (*within, path)).items():
-            merged[key] += entries
+            if key in merged:
+                merged[key] += entries
+    # The included files hold the specification's corners, and a crossing configuration adds its own.
+    merged["included"] = [entry["name"] for entry in merged["corner"]]
     merged["drawn"] += [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
     for key, needed in REQUIRED.items():
         for entry in data.get(key, []):
@@ -189,6 +192,10 @@ def worst(row, misses):
     return max(misses, key=lambda value: abs(value - row["max" if outside(row, value) == "above" else "min"]))
 
 
+def reason(row):
+    return row.get("reason") or ("a stretch row" if row.get("stretch") else "no reason given")
+
+
 def narrowed(row, corners):
     return bool(row.get("corners")) and not set(corners) <= set(row["corners"])
 
@@ -232,7 +239,7 @@ def verdict(figure, corners):
 
 def crossing_figures(out, config, corners, benches, log):
     rows = {row["name"]: row for row in config["spec"]}
-    signoff = [entry["name"] for entry in config["corner"] if entry["name"] not in corners]
+    signoff = [name for name in config["included"] if name not in corners]
     values = read_values(out / "spec" / "values.csv", rows)
     if stray := sorted({value.corner for value in values if value.corner not in corners or value.sample}):
         raise SummaryError(f"values at {', '.join(stray)}, which the run was not asked for")
@@ -335,7 +342,7 @@ def crossings_note(args):
             words = f"{len(far)} of {len(values)}, worst {quantity(worst(row, far), row)}" if far else "none"
             text.append(f"| {row['name']} | {row['figure']} | {limit(row)} | "
                         f"{', '.join(row.get('corners', ['every corner']))} | "
-                        f"{row.get('reason', 'a stretch row')} | {words} |")
+                        f"{reason(row)} | {words} |")
         if bound_elsewhere:
             text.append("")
         for figure in bound_elsewhere:
