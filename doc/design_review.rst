@@ -18,6 +18,9 @@ These runs are named in both tables:
 - tails bench: ``signoff sim benches/design.toml tails --schematic`` at the five corners, which probes the
   devices inside the cells and therefore runs on the schematic.
 - sizing runs: hand ngspice runs of the ring with an ideal regulation loop, made while sizing and not kept.
+- timing runs: ``signoff sim signoff/pearl.toml BENCH --corner ss_hot`` of every bench but flow, one bench at a
+  time on two cores, before and after the swing slots were fitted, and the swing bench with two samples before
+  and after side by side, on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -94,9 +97,14 @@ These runs are named in both tables:
      - vtune is fixed within each transient, bands are stepped live, one whole-IP run at typical was timed
        (80 ns of simulation in 41 s with trapezoidal integration at reltol 1e-3), and the planted circuit
        faults are aimed at the vco and model benches, never at the swing bench. The model bench keeps vtune
-       fixed in each of its runs and runs them side by side.
+       fixed in each of its runs and runs them side by side. Each swing slot holds the settling after its band
+       step and three divided periods at the slowest corner with 10% margin (benches/windows.inc), and the
+       power bench prints the duty cycle and ratio of its own run, which a separate bench repeated before.
      - The CI wall time in the README: 2034 s on 2026-12-26, above the 30-minute aim. The swing bench's 30
-       runs take about 125 of the 200 CPU-minutes of signoff/pearl.toml's benches.
+       runs take about 125 of the 200 CPU-minutes of signoff/pearl.toml's benches. Timing runs: a swing
+       sample simulates 385.5 ns in place of 423 ns, and two samples side by side took 608 CPU-seconds against
+       673 before (10% less). Every swing, duty cycle and ratio value at ss_hot stays within 0.4 mV, 0.02
+       points and 0.003 of the run before, and the other benches give the same figures.
    * - R9
      - The kick could end before the tails had gain.
      - Blocks start-up at that corner
