@@ -3,10 +3,8 @@
 * or a .csparam that hands a .param of the same name to the control sections.
 
 * FINE-CONTROL WINDOW
-* vtune = vdd - vctrl, in V
-.param vtune_bottom = 0.65
-.param vtune_mid = 0.8
-.param vtune_top = 0.95
+* vtune = vdd - vctrl, in V. The swing slots below follow from the frequencies at these points.
+.param vtune_bottom = 0.65 vtune_mid = 0.8 vtune_top = 0.95
 
 * START OF THE MEASURING WINDOWS
 * The whole IP holds its full swing 44 ns after the enable at 2 ns at the slowest corner (startup bench, ss_hot).

@@ -24,9 +24,12 @@ T_EN = 2.05e-9       # en through vdd/2
 
 # HELPERS
 
+WINDOWS = ROOT / "tests/cases/windows.inc"
+
+
 @pytest.fixture(autouse=True)
 def fixed_windows():
-    model_fit.use(windows.read(ROOT / "tests/cases/windows.inc"))
+    model_fit.use(windows.read(WINDOWS))
     yield
     model_fit.use(windows.read())
 
@@ -380,6 +383,8 @@ def test_command_line(tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def model_testbench(tmp_path_factory):
+    # A module's fixture comes before the autouse one of each test, so it sets the windows itself.
+    model_fit.use(windows.read(WINDOWS))
     folder = tmp_path_factory.mktemp("icarus")
     params = folder / "params.txt"
     model_fit.write_parameters(params, "test", VDD, 30.0, C_BIT, [(v, F_REF[v], C0[v]) for v in model_fit.POINTS])

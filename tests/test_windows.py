@@ -9,8 +9,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import windows  # noqa: E402
 
 TEXT = """* TEST WINDOWS
-.param vtune_bottom = 0.65
-.param vtune_top = 950m
+.param vtune_bottom = 0.65 vtune_top = 950m
 .param record = 53n
 .param steady = {record + 5n}
 .param twice = { 2 * (steady - record) / 1 }
@@ -81,10 +80,13 @@ def test_command_line(tmp_path, capsys):
     ".csparam unknown = {unknown}",
     "vband0 band0 0 0",
     ".param",
+    ".param a = 1n b",
+    ".param a = 1n = 2n",
+    ".param a = {1n",
 ])
 def test_garbled_file_fails(tmp_path, capsys, line):
     path = write(tmp_path, TEXT + line + "\n")
-    with pytest.raises(windows.WindowError, match=r"windows.inc:11"):
+    with pytest.raises(windows.WindowError, match=r"windows.inc:10"):
         windows.read(path)
     code, out = run(capsys, "--file", path, "value", "record")
     assert code == 1 and out.out == ""

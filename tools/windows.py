@@ -7,7 +7,8 @@ from pathlib import Path
 
 FILE = Path(__file__).resolve().parents[1] / "benches" / "windows.inc"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-PARAM = re.compile(r"\.(param|csparam)\s+([a-z_]\w*)\s*=\s*(\S.*?)\s*", re.IGNORECASE)
+LINE = re.compile(r"\.(param|csparam)\s+(\S.*)", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"\s*([a-z_]\w*)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)\s*", re.IGNORECASE)
 TOKEN = re.compile(r"\s*(?:((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?(?![\w.])|([a-z_]\w*)|([-+*/()]))",
                    re.IGNORECASE)
 OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
@@ -58,6 +59,18 @@ def evaluate(node):
     raise SyntaxError
 
 
+def assignments(text):
+    """(name, value text) of each 'name = value' of a .param line, the value a number or braces."""
+    found, position = [], 0
+    while position < len(text):
+        match = ASSIGNMENT.match(text, position)
+        if not match:
+            raise WindowError("garbled line")
+        found.append((match[1].lower(), match[2]))
+        position = match.end()
+    return found
+
+
 def read(path=FILE):
     """{name: value} of every .param in the file, in volts and seconds."""
     try:
@@ -68,23 +81,25 @@ def read(path=FILE):
     for count, line in enumerate(lines, start=1):
         if not line.strip() or line.lstrip().startswith("*"):
             continue
-        match = PARAM.fullmatch(line.strip())
-        if not match:
-            raise WindowError(f"{path}:{count}: garbled line")
-        kind, name, text = match[1].lower(), match[2].lower(), match[3]
         try:
+            match = LINE.fullmatch(line.strip())
+            if not match:
+                raise WindowError("garbled line")
+            kind, pairs = match[1].lower(), assignments(match[2])
             if kind == "csparam":
                 # The control sections see a .param through a .csparam of the same name.
-                if name not in values or text.replace(" ", "").lower() != f"{{{name}}}":
-                    raise WindowError(f".csparam {name} must repeat a .param above as {{{name}}}")
+                for name, text in pairs:
+                    if name not in values or text.replace(" ", "").lower() != f"{{{name}}}":
+                        raise WindowError(f".csparam {name} must repeat a .param above as {{{name}}}")
                 continue
-            if name in values:
-                raise WindowError(f"{name} is set twice")
-            values[name] = number(text, values)
+            for name, text in pairs:
+                if name in values:
+                    raise WindowError(f"{name} is set twice")
+                values[name] = number(text, values)
+                if not math.isfinite(values[name]):
+                    raise WindowError(f"{name} is not finite")
         except WindowError as error:
             raise WindowError(f"{path}:{count}: {error}")
-        if not math.isfinite(values[name]):
-            raise WindowError(f"{path}:{count}: {name} is not finite")
     return values
 
 
