@@ -1,6 +1,6 @@
 * The decks include these values and the post scripts read them through tools/windows.py, so each is set here
-* once. A line is a comment, a .param of a plain number or of an expression in braces over the names above it,
-* or a .csparam that hands a .param of the same name to the control sections.
+* once. A line is a comment, a .param that sets names to plain numbers or to expressions in braces over the names
+* above them, or a .csparam that hands a .param of the same name to the control sections.
 
 * FINE-CONTROL WINDOW
 * vtune = vdd - vctrl, in V. The swing slots below follow from the frequencies at these points.
