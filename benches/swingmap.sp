@@ -5,6 +5,7 @@ PEARL peak differential swing against a forced DC swing, bands 0 and 7 at the to
 .include $ROOT/spice/pearl_ring.spice
 .include $ROOT/spice/pearl_replica.spice
 .include $ROOT/spice/pearl_div8.spice
+.include $ROOT/benches/windows.inc
 
 * WHOLE IP WITH ITS SWING REFERENCE FORCED
 * pearl_vco with the amplifier comparing vsense with the bench's vforce instead of vref, so that the loop
@@ -19,14 +20,14 @@ xbuf vdd o3p o3n en clk_out vss pearl_buf
 xdiv vdd clk_out div_out vss pearl_div8
 .ends
 
-.param vtune = 0.87 vsw = 0.85 slow = 1
+.param vtune = {vtune_top} vsw_mv = 850 slow = 1
 vsupply vdd 0 {vdd}
 ven enable 0 pwl(0 0 2n 0 2.1n {vdd})
 ren enable en 1k
 vfine fine 0 {vdd - vtune}
 rfine fine vctrl 2k
 cfine vctrl 0 10p
-vforce force 0 {vdd - vsw / 2}
+vforce force 0 {vdd - vsw_mv / 2000}
 rforce force vforce 1k
 vband band 0 {slow * vdd}
 rband0 band b0 1k
@@ -41,8 +42,8 @@ set num_threads=1
 save v(xvco.o3p) v(xvco.o3n) v(xvco.vrep) v(vdd)
 foreach slow 0 1
   alterparam slow = $slow
-  foreach forced 0.65 0.75 0.85
-    alterparam vsw = $forced
+  foreach forced 650 750 850
+    alterparam vsw_mv = $forced
     reset
     tran 10p 80n 0 10p
     let d3 = abs(v(xvco.o3p) - v(xvco.o3n))
@@ -53,13 +54,13 @@ foreach slow 0 1
     meas tran low avg v(xvco.vrep) from=60n to=80n
     meas tran supply avg v(vdd) from=60n to=80n
     if peak <= 0 or low <= 0
-      echo "swingmap: no swing with slow = $slow at Vsw $forced"
+      echo "swingmap: no swing with slow = $slow at Vsw $forced mV"
       quit 1
     end
     let dc = supply - low
     let ratio = peak / dc
     let mv = 1000 * peak
-    echo "slow = $slow, vsw_forced = $forced"
+    echo "slow = $slow, vsw_forced_mv = $forced"
     echo "swing_mv = $&mv"
     echo "vsw_v = $&dc"
     echo "peak_ratio = $&ratio"

@@ -4,7 +4,7 @@
 
 * FINE-CONTROL WINDOW
 * vtune = vdd - vctrl, in V. The swing slots below follow from the frequencies at these points.
-.param vtune_bottom = 0.65 vtune_mid = 0.8 vtune_top = 0.95
+.param vtune_bottom = 0.65 vtune_mid = 0.76 vtune_top = 0.87
 
 * START OF THE MEASURING WINDOWS
 * The whole IP holds its full swing 44 ns after the enable at 2 ns at the slowest corner (startup bench, ss_hot).
