@@ -2,13 +2,13 @@ import os
 import sys
 
 # SIZES (um), as in the schematics of pearl_pair, pearl_load and pearl_bank
-PAIR_W, PAIR_L, PAIR_NG = 72, 0.15, 12      # each side of the pair
-TAIL_W, TAIL_L, TAIL_NG = 140, 0.4, 20    # even, so that vbn leaves down a source column
+PAIR_W, PAIR_L, PAIR_NG = 66, 0.15, 12      # each side of the pair
+TAIL_W, TAIL_L, TAIL_NG = 140, 0.3, 20    # even, so that vbn leaves down a source column
 KICK_W, KICK_L = 4, 0.13
 LOAD_W, LOAD_L, LOAD_NG = 18, 0.3, 4
 RES_W, RES_L = 1, 2.8
-SWITCH_W, SWITCH_L = 2.4, 0.13
-UNIT_CAP = 3.55                             # side of one bank unit
+SWITCH_W, SWITCH_L = 2.6, 0.13
+UNIT_CAP = 3.7                              # side of one bank unit
 UNIT_BITS = [0, 1, 1, 2, 2, 2, 2]           # band bit of each bank unit, top down
 
 # FLOORPLAN (um)

@@ -9,7 +9,7 @@ T {4u/1.25u: low gm keeps the phase margin above 60 deg at ff with wcs passives;
 T {1u/0.5u unit: tail 4 units, so vbn slews at about 50 mV/ns from enable; output sink 16 units} 60 190 0 0 0.2 0.2 {}
 T {64u/0.3u, 16 fingers: 8 times the load device at 8 times its current; low Vsg keeps the input pair saturated at 1.08 V} 860 -380 0 0 0.2 0.2 {}
 T {rppd 0.5u x 4u, about 2 kohm: above 1/gm of the output device, so the zero is in the left half plane} 1160 -250 0 0 0.2 0.2 {}
-T {cap_cmim 28u x 28u, 1.2 pF: phase margin above 60 deg against the 2.5 pF of tail gates on vbn} 1160 -50 0 0 0.2 0.2 {}
+T {cap_cmim 30u x 30u, 1.35 pF: phase margin above 65 deg against the tail gates on vbn at every corner} 1160 -50 0 0 0.2 0.2 {}
 T {Parks first at vdd while disabled, so the output device is off and vbn rises from vss at enable} 1160 150 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -200 -270 0 0 {name=p2 lab=inp}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 840 100 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/rppd.sym} 1120 -200 0 0 {name=R1 w=0.5e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 -230 0 0 {name=l37 lab=first}
 C {lab_pin.sym} 1120 -170 0 0 {name=l38 lab=zero}
-C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=C1 model=cap_cmim w=28e-6 l=28e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 1120 -30 0 0 {name=l39 lab=zero}
 C {lab_pin.sym} 1120 30 0 0 {name=l40 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 200 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -2,10 +2,10 @@
 import sys
 
 UNITS = ["b0", "b1", "b1", "b2", "b2", "b2", "b2"]  # binary weights as repeated units
-UNIT = (3.55, 3.55)
-SWITCH = (2.4, 0.13)
-WHY_UNIT = "cap_cmim 3.55u x 3.55u, about 19 fF: seven units span 1.45 in frequency, so the bands cover 2.3 to 2.7 GHz with 5% to spare at every corner"
-WHY_SWITCH = "switch 2.4u/0.13u per unit: R_on C w near 0.1 at 4 GHz, off residue under 15% of the unit"
+UNIT = (3.7, 3.7)
+SWITCH = (2.6, 0.13)
+WHY_UNIT = "cap_cmim 3.7u x 3.7u, about 21 fF: seven units span 1.47 in frequency, so the bands cover 2.3 to 2.7 GHz with 5% to spare at every corner"
+WHY_SWITCH = "switch 2.6u/0.13u per unit: R_on C w near 0.1 at 4 GHz, off residue under 15% of the unit"
 PITCH = 200
 
 
