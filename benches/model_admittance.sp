@@ -39,9 +39,9 @@ cdiv div_out 0 10f
 * Stage 3's outputs are held at AC ground the same way, so stage 1's pair adds no gm current,
 * while stage 2 amplifies into its own loads and bank and adds its Cgd with the Miller factor of its
 * small-signal gain. The node then carries its real loads: stage 2's pair, the buffer's dummy, the
-* loads, the bank and the extracted wiring. The measure leaves out the Miller share of stage 1's own
-* Cgd, which the ring's phase step raises by about half, and it takes the pair and the junctions at
-* the balanced point, where the ring only passes through.
+* loads, the bank and the extracted wiring. The bank bits' capacitances are taken from here. C0 at the
+* balanced point is only printed: stage 2's Cgd counts there with the Miller factor of its full gain,
+* which the ring only passes through, so the fit takes C0 from the ring's own frequencies.
 cprobe1p o1p probe1p 1u
 vprobe1p probe1p 0 dc 0 ac 1
 cprobe1n o1n probe1n 1u

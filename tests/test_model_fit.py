@@ -94,11 +94,12 @@ def write_ac(path, capacitance_ff, conductance=2e-3, sign=1.0, drive=1.0):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_admittance(folder, sign=1.0):
+def write_admittance(folder, sign=1.0, balance=0.0):
+    """The admittance runs, with C0 at balance larger than the ring's own by balance fF."""
     for vtune in model_fit.POINTS:
         for code in (0, *model_fit.BITS):
             added = sum(c for i, c in enumerate(C_BIT) if code >> i & 1)
-            write_ac(folder / model_fit.admittance_name(vtune, code), C0[vtune] + added, sign=sign)
+            write_ac(folder / model_fit.admittance_name(vtune, code), C0[vtune] + balance + added, sign=sign)
 
 
 # RING RUNS
@@ -113,7 +114,7 @@ def test_windows_follow_the_schedule():
 def test_ring_frequencies(tmp_path):
     write_ring(tmp_path)
     measured = model_fit.ring_frequencies(tmp_path)
-    assert len(measured) == 8 + 3 + 3 + 1 + 1
+    assert len(measured) == 8 + 4 * 3
     for (band, vtune), freq in measured.items():
         assert freq == pytest.approx(true_frequency(band, vtune), rel=1e-3)
     assert measured[(0, 0.8)] > measured[(7, 0.8)]
@@ -219,9 +220,37 @@ def test_model_frequency():
     assert model_fit.model_frequency(2.5, 200.0, C_BIT, 4) == pytest.approx(2.5 * 237 / 248)
 
 
+def test_fitted_c0_known_answer():
+    measured = {band: model_fit.model_frequency(2.5, 215.0, C_BIT, band) for band in (0, 7)}
+    assert model_fit.fitted_c0(2.5, C_BIT, measured) == pytest.approx(215.0, rel=1e-6)
+    measured = {band: model_fit.model_frequency(2.5, 108.0, C_BIT, band) for band in (0, 7)}
+    assert model_fit.fitted_c0(2.5, C_BIT, measured) == pytest.approx(108.0, rel=1e-6)
+
+
+def test_fitted_c0_lies_between_the_single_band_fits():
+    # band 0 as from 200 fF and band 7 as from 230 fF, and the other way round
+    for c0_band0, c0_band7 in ((200.0, 230.0), (230.0, 200.0)):
+        measured = {0: model_fit.model_frequency(2.5, c0_band0, C_BIT, 0),
+                    7: model_fit.model_frequency(2.5, c0_band7, C_BIT, 7)}
+        assert 200.5 < model_fit.fitted_c0(2.5, C_BIT, measured) < 229.5
+
+
+def test_fitted_c0_needs_both_bands():
+    with pytest.raises(model_fit.FitError, match="band 7"):
+        model_fit.fitted_c0(2.5, C_BIT, {0: 2.8})
+    with pytest.raises(model_fit.FitError, match="band 0"):
+        model_fit.fitted_c0(2.5, C_BIT, {7: 2.1})
+
+
+def test_fitted_c0_outside_its_range():
+    # bands that hardly move from band 3 ask for a C0 far beyond the range
+    with pytest.raises(model_fit.FitError, match="no C0"):
+        model_fit.fitted_c0(2.5, C_BIT, {0: 2.51, 7: 2.49})
+
+
 def test_fit_gives_back_the_parameters(tmp_path):
     write_ring(tmp_path)
-    write_admittance(tmp_path)
+    write_admittance(tmp_path, balance=45.0)
     out = tmp_path / "params.txt"
     figures, measured = model_fit.fit(tmp_path, VDD, "Generated for a test", out)
     assert out.read_text().splitlines()[0] == "# Generated for a test"
@@ -234,6 +263,7 @@ def test_fit_gives_back_the_parameters(tmp_path):
         assert f_ref == pytest.approx(F_REF[vtune], rel=1e-3)
         assert c0 == pytest.approx(C0[vtune], rel=2e-3)
     assert dict(figures)["c_bit2_ff"] == pytest.approx(48.0, abs=0.1)
+    assert dict(figures)["c0_balance_mid_ff"] == pytest.approx(C0[0.8] + 45.0, rel=1e-6)
     assert measured[(7, 0.95)] == pytest.approx(true_frequency(7, 0.95), rel=1e-3)
 
 
@@ -314,8 +344,8 @@ def test_points_and_runs_follow_the_window(tmp_path, capsys):
     assert model_fit.main(["runs"]) == 0
     runs = [line.split() for line in capsys.readouterr().out.splitlines()]
     assert {vtune: (code, float(stop)) for vtune, code, stop in runs} == {
-        "0.65": ("7", pytest.approx(71e-9)), "0.725": ("1", pytest.approx(59e-9)), "0.8": ("1", pytest.approx(101e-9)),
-        "0.875": ("1", pytest.approx(59e-9)), "0.95": ("7", pytest.approx(71e-9))}
+        "0.65": ("7", pytest.approx(71e-9)), "0.725": ("7", pytest.approx(71e-9)), "0.8": ("1", pytest.approx(101e-9)),
+        "0.875": ("7", pytest.approx(71e-9)), "0.95": ("7", pytest.approx(71e-9))}
     path = tmp_path / "windows.inc"
     path.write_text(".param vtune_bottom = 0.55\n.param vtune_mid = 0.7\n.param vtune_top = 0.85\n.param record = 50n\n"
                     ".param frequency_slot = 5n\n.param frequency_settle = 2n\n")

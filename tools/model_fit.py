@@ -10,6 +10,8 @@ import windows as window_file
 
 TARGET_GHZ = 2.5
 REFERENCE = 3                       # band of f_ref
+FIT_BANDS = (0, 7)                  # bands whose ring frequencies set C0
+C0_RANGE = (10.0, 2000.0)           # fF searched for C0
 BITS = (1, 2, 4)                    # codes with one bank bit on
 FULL_SWING = 0.1                    # clk_out must pass within 10% of each rail
 
@@ -21,7 +23,8 @@ class FitError(Exception):
 # CONTROL POINTS AND RING RUNS
 # The five points are the ends and the middle of the fine-control window and the two points halfway between.
 # Each transient holds band 3 from enable to the end of the first slot and then steps through its codes every
-# slot, and the ring is counted from the settling time after each step.
+# slot, and the ring is counted from the settling time after each step. Bands 0 and 7 follow at every point,
+# because their frequencies set C0 there.
 
 def use(values):
     global LOW, MID, HIGH, POINTS, SCHEDULE, FIRST_WINDOW, SLOT, SETTLE
@@ -29,7 +32,8 @@ def use(values):
     if not LOW < MID < HIGH:
         raise window_file.WindowError(f"the fine-control window {LOW:g}, {MID:g}, {HIGH:g} does not rise")
     POINTS = (LOW, round((LOW + MID) / 2, 6), MID, round((MID + HIGH) / 2, 6), HIGH)
-    SCHEDULE = {LOW: (3, 0, 7), POINTS[1]: (3,), MID: (3, 0, 1, 2, 4, 5, 6, 7), POINTS[3]: (3,), HIGH: (3, 0, 7)}
+    SCHEDULE = {LOW: (3, 0, 7), POINTS[1]: (3, 0, 7), MID: (3, 0, 1, 2, 4, 5, 6, 7), POINTS[3]: (3, 0, 7),
+                HIGH: (3, 0, 7)}
     SLOT = window_file.value(values, "frequency_slot")
     SETTLE = window_file.value(values, "frequency_settle")
     FIRST_WINDOW = (window_file.value(values, "record"), window_file.value(values, "record") + SLOT)
@@ -152,7 +156,7 @@ def capacitance(path, f_ghz, node="v(o1p)", source="i(vprobe1p)"):
 
 
 def node_capacitances(folder, f_ref):
-    """c0 at each point (fF) and the three bit capacitances (fF, mean over the points)."""
+    """c0 at balance at each point (fF) and the three bit capacitances (fF, mean over the points)."""
     c0, steps = {}, {code: [] for code in BITS}
     for vtune in POINTS:
         base = capacitance(Path(folder) / admittance_name(vtune, 0), f_ref[vtune])
@@ -173,6 +177,33 @@ def model_frequency(f_ref, c0, c_bit, band):
     c_ref = c_bit[0] + c_bit[1]
     c_band = sum(c for i, c in enumerate(c_bit) if band >> i & 1)
     return f_ref * (c0 + c_ref) / (c0 + c_band)
+
+
+def fitted_c0(f_ref, c_bit, measured):
+    """fF of C0 that best gives the ring's own frequencies {band: GHz} of FIT_BANDS from f_ref and the bits.
+
+    The admittance at balance overstates C0, because the next stage's Cgd counts there with the Miller factor of
+    its full gain, which the ring only passes through. C0 is therefore taken from the ring's frequencies, in the
+    least squares of the logarithms of the model's errors.
+    """
+    if missing := [band for band in FIT_BANDS if band not in measured]:
+        raise FitError(f"no ring frequency in band {missing[0]} to fit C0")
+
+    def cost(c0):
+        return sum(math.log(model_frequency(f_ref, c0, c_bit, band) / measured[band]) ** 2 for band in FIT_BANDS)
+
+    grid = np.geomspace(*C0_RANGE, 2001)
+    best = int(np.argmin([cost(c0) for c0 in grid]))
+    if best in (0, len(grid) - 1):
+        raise FitError(f"no C0 within {C0_RANGE[0]:g} to {C0_RANGE[1]:g} fF fits bands {FIT_BANDS}")
+    low, high = grid[best - 1], grid[best + 1]
+    for _ in range(60):
+        left, right = low + (high - low) / 3, high - (high - low) / 3
+        if cost(left) < cost(right):
+            high = right
+        else:
+            low = left
+    return (low + high) / 2
 
 
 def write_parameters(path, heading, vdd, t_start, c_bit, points):
@@ -212,13 +243,16 @@ def fit(folder, vdd, heading, out):
     measured = ring_frequencies(folder)
     f_ref = {vtune: measured[(REFERENCE, vtune)] for vtune in POINTS}
     t_start = start_time(folder, vdd, f_ref[MID])
-    c0, c_bit = node_capacitances(folder, f_ref)
+    balance, c_bit = node_capacitances(folder, f_ref)
+    c0 = {vtune: fitted_c0(f_ref[vtune], c_bit, {band: measured[(band, vtune)] for band in FIT_BANDS
+                                                   if (band, vtune) in measured}) for vtune in POINTS}
     points = [(vtune, f_ref[vtune], c0[vtune]) for vtune in POINTS]
     write_parameters(out, heading, vdd, t_start, c_bit, points)
 
     figures = [("t_start_ns", t_start)]
     figures += [(f"f_ref_{tag(vtune)}_ghz", f_ref[vtune]) for vtune in POINTS]
     figures += [(f"c0_{tag(vtune)}_ff", c0[vtune]) for vtune in POINTS]
+    figures += [("c0_balance_mid_ff", balance[MID])]
     figures += [(f"c_bit{i}_ff", c) for i, c in enumerate(c_bit)]
     return figures, measured
 
