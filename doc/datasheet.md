@@ -147,10 +147,10 @@ The release's spread splits into four parts:
 We therefore take Vsw = 0.30·vdd + F, where F comes from a threshold difference turned into a current through
 an rppd and back into a voltage by the reference divider's rppd, so that the kit's resistor spread cancels
 and the temperature slope is that of the threshold difference. The supply then moves Vsw by 1.09 times over
-1.08 to 1.32 V, and the process spread of F reaches Vsw only in F's share. F = 0.48 V gives Vsw of 0.80 V at
-1.08 V and 0.88 V at 1.32 V, where the map gives 325 mV or more in band 7 at ss_hot and about 400 mV in band 0
-at ff_cold before mismatch. The pair grows to 72 µm a side and the tails to 140 µm, so that the tails keep
-their saturation at 1.08 V under the larger Vsw.
+1.08 to 1.32 V, and the process spread of F reaches Vsw only in F's share. F = 0.50 V gives Vsw of 0.82 V at
+1.08 V and 0.90 V at 1.32 V, where the map gives about 335 mV or more in band 7 at the slow corners and about
+410 mV in band 0 at ff_cold before mismatch. The pair grows to 72 µm a side and the tails to 140 µm, so that
+the tails keep their saturation at 1.08 V under the larger Vsw.
 
 ## Specification
 

@@ -32,15 +32,18 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Fix: Vsw is 22/31 of vdd (0.71 vdd), set by a reference divider of 31 rppd units. A smaller spread needs a
   swing reference that depends less on the supply, or less offset in the replica amplifier. A larger input
   pair (8u/1u) halved the offset but cut the phase margin at ff_cold to 56 deg, so it was not kept.
-- Still open: the first cut's full run gave 308 mV at ss_hot to 509 mV at ff_hot (band 0, top of the window),
-  6 of 1080 values above 500 mV. After the repairs of the first cut's review and with the core extracted, the
-  full run gives 279.7 mV at ss_hot (band 7, top of the window) to 460.8 mV at ff_cold, 18 of 1080 values below
-  300 mV at ss_hot and ss_cold, so the spread now sits lower in the window. Three attempts are recorded: the share of
-  vdd (0.70, 0.727 and 22/31), the larger amplifier pair above, and a swing made less dependent on the supply.
-  For the last, the reference divider was set to 3/4 of vdd and a 5u/1u NMOS copy of the current reference's
-  diode sank current from vref, so that Vsw = vdd/2 plus a fixed drop. DC runs of pearl_bias alone gave a target
-  Vsw of 0.67 V at ss_cold, 0.78 V at ss_hot, 0.86 V at ff_cold and 0.99 V at ff_hot: the sunk current grows
-  with temperature, so the spread widened and the change was not kept. The row stays on the pending list.
+- Later: the first cut's full run gave 308 mV at ss_hot to 509 mV at ff_hot (band 0, top of the window), 6 of
+  1080 values above 500 mV. After the repairs of the first cut's review and with the core extracted, the
+  release's full run gave 279.7 mV at ss_hot (band 7, top of the window) to 460.8 mV at ff_cold. Three attempts
+  were made on the swing reference: the share of vdd (0.70, 0.727 and 22/31), the larger amplifier pair above,
+  and a swing made less dependent on the supply. For the last, the reference divider was set to 3/4 of vdd and a
+  5u/1u NMOS copy of the current reference's diode sank current from vref, so that Vsw = vdd/2 plus a fixed
+  drop. DC runs of pearl_bias alone gave a target Vsw of 0.67 V at ss_cold, 0.78 V at ss_hot, 0.86 V at ff_cold
+  and 0.99 V at ff_hot: the sunk current is PTAT (13.4, 17.1 and 21.9 uA at -40, 27 and 105 C at tt), so the
+  spread widened and the change was not kept.
+- Fix: the swing analysis in the datasheet. At a fixed Vsw the ring's swing hardly depends on supply, process
+  or temperature, so Vsw is now 0.30 vdd + 0.50 V, with the fixed part from a threshold difference that is flat
+  in temperature and within 1% over process (see the design failures below and the datasheet's swing section).
 
 ## Mid control low in the fine range
 - Seen: sizing runs, band 3, p_mid of 20 to 28% over corners with the window at vtune 0.50 to 0.95 V.
@@ -221,3 +224,59 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   C0 came out about 20 fF low and the bands away from band 3 were predicted too far from it.
 - Fix: only stage 3's outputs are held at AC ground, so stage 2 amplifies into its real load. C0 is about
   225 fF at tt and the full run gives 1.49 to 2.47% over the corners.
+
+## Fine window with its top at vtune 0.85 V
+- Seen: sizing runs, band 3 at tt, ss_cold and ff_hot, window vtune 0.55 to 0.85 V with mid control at
+  0.70 V: p_mid of 26.5 to 34.2% with a 14u/0.3u load PMOS and 27.6 to 32.6% with 20u/0.5u, below the 30% that
+  mid control needs at ss_cold.
+- Cause: the bottom of that window lies at the load's threshold at ss_cold (about 0.55 to 0.58 V in a fit of
+  the tuning curve), where the PMOS adds current as the square of its overdrive, so the curve is convex and mid
+  control sits low in it.
+- Fix: the window is vtune 0.65 to 0.87 V with mid control at 0.76 V, which keeps vctrl at 0.21 V or more at
+  1.08 V, and the load PMOS is 18u/0.3u for a fine range near 1.25. The bands bench gives p_mid of 33.2 to
+  42.5% over the corners. A 36u/1u PMOS, whose threshold is lower, added as much capacitance as it tuned: band 3
+  moved by 7% or less over the window, and not at all at tt, so it was not kept.
+
+## Loop phase margin with wider tails
+- Seen: loop bench, 61.0 degrees at ff_cold with tails of 140u/0.4u under a 72u pair (`signoff sim`, five
+  corners, 2026-12-26), against the 65.5 degrees of the release.
+- Cause: the wider tails put 17% more gate on vbn, which lowers the output pole of the amplifier.
+- Fix: the tails are 140u/0.3u, with less gate area and a lower Vdsat, and the Miller capacitor is 1.35 pF
+  (30u x 30u). The loop bench gives 67.3 degrees at ff_cold and 40.5 MHz of unity gain at ss_hot. A zero
+  resistor of 6u or 8u (about 3 and 4 kohm) raised the crossing instead and gave 45 and 29 degrees at ff_cold,
+  and 1.56 pF (32u x 32u) gave 70.4 degrees but only 38 MHz at ss_hot.
+
+## Replica tail at the edge of triode
+- Seen: tails bench at ss_hot with Vsw of 0.84 V and tails of 140u/0.4u: the replica's tail 11 mV into
+  triode at one end of the window, while the ring's tails kept 33 mV of margin.
+- Cause: the replica's pair has its gate at vdd and its drain at vrep, 0.24 V at ss_hot, so its tail sits below
+  the ring's.
+- Fix: tails of 0.3u length (above), which gives the replica's tail 5 to 23 mV of margin there.
+
+## Upper band edge with the first bank unit
+- Seen: bands bench, cover_high 2.828 GHz at ss_hot with 3.55u units and a 72u pair, below the 2.835 GHz that
+  keeps 5% above 2.7 GHz. cover_low was 2.127 GHz at ff_cold.
+- Cause: the pair's capacitance in C0 narrowed the span of the bands, and the low edge had more room than the
+  high one.
+- Fix: a 66u pair and 3.7u units with 2.6u switches: cover_high 2.908 GHz at ss_hot and cover_low 2.100 GHz at
+  ff_hot (bands bench, `signoff sim` at the five corners, 2026-12-26).
+
+## Model's C0 from the admittance at balance
+- Seen: model bench on the changed ring (`make model-params`, 2026-12-26): model_match of 2.37 to 3.62%, worst
+  at ff_cold, the model high in band 7 and low in band 0 by up to 3.6%.
+- Cause: the admittance runs take C0 at the balanced point, where the next stage's Cgd counts with the Miller
+  factor of its full gain. The ring only passes through balance, so its effective C0 is about 45 fF lower (about
+  215 against 260 fF). The release's fixed 32 fF capacitor, which is linear, had hidden most of this.
+- Fix: C0 at each control point is fitted to the ring's own frequencies in bands 0 and 7 (the least squares of
+  the logarithms of the model's errors), and the bank bits still come from the admittance runs. Every ring run
+  now steps bands 0 and 7 after band 3, and the admittance's C0 is only printed.
+
+## Swing reference from a threshold difference
+- Seen: design runs of the first threshold-difference reference (a 0.13u NMOS diode against a 2u one, whose
+  difference in Vgs is put across an rppd): the fixed part of Vsw 6% high at ss and 7% low at ff.
+- Cause: the halo raises the short device's threshold at ss more than the long device's.
+- Fix: the long device is drawn in fingers of 0.44u, whose narrow-width threshold rises at ss as the halo does,
+  so the fixed part stays within 1% over process at 27 C and 1.2 V (reference bench).
+- Seen also: a sigma of 0.97% of Vsw from the reference alone with one short device. The kit draws the length
+  spread once per device and not per finger, so the short device is eight separate 4u/0.13u devices: 0.65%.
+- Seen also: 64.5 degrees of phase margin at ff_cold with vref on the divider alone. 54 fF on vref brings it back.
