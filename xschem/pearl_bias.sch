@@ -6,7 +6,7 @@ S {}
 E {}
 T {minimum inverters: enable and its complement for the switches and the one-shot} 160 -700 0 0 0.2 0.2 {}
 T {4u/1u mirror, 1:1:1} 160 -190 0 0 0.2 0.2 {}
-T {10u/1u and 4 x 10u/1u on R: a beta multiplier, 17 uA within 5% at every corner, so the amplifier gm moves less than with a plain resistor} 160 20 0 0 0.2 0.2 {}
+T {10u/1u and 4 x 10u/1u on R: a beta multiplier, 17 uA at typical and rising with heat (13 to 22 uA from -40 to 105 C), so the amplifier gm falls less with heat than with a plain resistor} 160 20 0 0 0.2 0.2 {}
 T {rppd 1u x 16u, about 4.2 kohm: 17 uA at typical} 260 220 0 0 0.2 0.2 {}
 T {minimum switches: no current flows in them} 1060 -190 0 0 0.2 0.2 {}
 T {0.5u/8u pull-up against a 10u/1u copy of the reference diode: start is high only while the reference is off} 1360 -190 0 0 0.2 0.2 {}
@@ -14,7 +14,7 @@ T {1u/0.13u start device, stacked on en so that nothing flows while disabled} 16
 T {8 units of rppd 0.5u x 48u, 100 kohm a side: 0.8% of the replica current} 2340 -560 0 0 0.2 0.2 {}
 T {cap_cmim 4u x 4u, 24 fF: partly cancels the lag of the input and string capacitance on vsense} 2540 -60 0 0 0.2 0.2 {}
 T {1u/0.13u: holds the tails off while disabled} 2840 -490 0 0 0.2 0.2 {}
-T {rppd 0.5u x 160u and cap_cmim 18u x 18u: kick falls 7 ns or more after vbn has settled, also with bcs passives under ss MOS} 2840 -190 0 0 0.2 0.2 {}
+T {rppd 0.5u x 176u and cap_cmim 18u x 18u: kick falls 5 ns or more after vbn has settled, also with bcs passives under ss MOS} 2840 -190 0 0 0.2 0.2 {}
 T {NAND of en and the delayed complement} 3340 -190 0 0 0.2 0.2 {}
 T {PMOS 2u, NMOS 1u: CMOS driver for the clamp gate and its wire} 3940 -190 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 2840 -430 0 0 {name=l109 lab=vbn}
 C {lab_pin.sym} 2800 -400 0 0 {name=l110 lab=enb}
 C {lab_pin.sym} 2840 -370 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 2840 -400 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/rppd.sym} 2800 -100 0 0 {name=R20 w=0.5e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -100 0 0 {name=R20 w=0.5e-6 l=176e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -130 0 0 {name=l113 lab=enbuf}
 C {lab_pin.sym} 2800 -70 0 0 {name=l114 lab=delay}
 C {sg13g2_pr/cap_cmim.sym} 2800 100 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 spiceprefix=X m=1}

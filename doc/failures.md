@@ -73,7 +73,8 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 ## Plain resistor current reference
 - Seen: loop bench, unity-gain frequency of only 28 MHz at ss_hot.
 - Cause: the amplifier's bias current fell with temperature and the slow corner.
-- Fix: a beta multiplier gives 17 uA within 5% at every corner.
+- Fix: a beta multiplier, 17 uA at typical, whose current rises with heat (13.4 to 21.9 uA from -40 to 105 C at
+  tt, DC runs of pearl_bias), so the amplifier's gm falls less with heat.
 - Later cause: the slow loop at ss_hot (23 to 33 MHz of unity gain) came from the tails, which sat in triode
   there, so the replica path had little gain. With the tails saturated it is 63 to 70 MHz (see below).
 
