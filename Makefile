@@ -59,7 +59,7 @@ CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ff_wcs_cold_1v08,ff_wcs_cold_1v32,f
 CROSSING_BENCHES := vco startup loop bands swing power pushing gain idle model
 CROSSING_RUN     := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	-j $(JOBS) --out build/crossings
-MC_CORNERS       := tt,ff_hot,ss_hot,ss_cold
+MC_CORNERS       := tt,ff_hot,ff_cold,ss_hot,ss_cold
 MC_SAMPLES       := 30
 MC_RUN           := signoff sim $(CONFIG) swing --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 

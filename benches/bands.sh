@@ -4,7 +4,7 @@ table="$SIGNOFF_DIR/bands.table"
 windows="/usr/bin/python3 tools/windows.py"
 : > "$table"
 
-slots=$($windows slots --settle frequency_settle frequency_slot frequency_slot frequency_slot frequency_slot \
+slots=$($windows slots --start running_record --settle frequency_settle frequency_slot frequency_slot frequency_slot frequency_slot \
     frequency_slot frequency_slot frequency_slot frequency_slot)
 for point in bottom mid top; do
     vtune=$($windows value "vtune_$point")

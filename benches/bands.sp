@@ -8,24 +8,25 @@ PEARL bands, every band at the ends and the middle of the fine range
 .include $ROOT/spice/pearl_vco.spice
 .include $ROOT/benches/windows.inc
 
-* Band codes 0 to 7 follow each other every frequency_slot from record, after start-up in band 0.
+* Band codes 0 to 7 follow each other every frequency_slot from running_record, after a running start in band 0.
 .param vtune = {vtune_bottom} push = 0 slot = {frequency_slot}
-vband0 band0 0 pulse(0 {vdd} {record + slot} 50p 50p {slot - 50p} {2 * slot})
-vband1 band1 0 pulse(0 {vdd} {record + 2 * slot} 50p 50p {2 * slot - 50p} {4 * slot})
-vband2 band2 0 pulse(0 {vdd} {record + 4 * slot} 50p 50p {4 * slot - 50p} {8 * slot})
+vband0 band0 0 pulse(0 {vdd} {running_record + slot} 50p 50p {slot - 50p} {2 * slot})
+vband1 band1 0 pulse(0 {vdd} {running_record + 2 * slot} 50p 50p {2 * slot - 50p} {4 * slot})
+vband2 band2 0 pulse(0 {vdd} {running_record + 4 * slot} 50p 50p {4 * slot - 50p} {8 * slot})
 .include $ROOT/benches/harness.inc
-.csparam bands_stop = {record + 8 * slot}
+.csparam bands_stop = {running_record + 8 * slot}
 
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+alterparam running = 1
 foreach point bottom mid top
   let run_vtune = vtune_$point
   alterparam vtune = $&run_vtune
   reset
-  tran 10p $&bands_stop $&record 10p
+  tran 10p $&bands_stop $&running_record 10p
   let d3 = v(xvco.o3p) - v(xvco.o3n)
   wrdata bands_{$point}.txt d3
   destroy all

@@ -49,6 +49,11 @@ vprobe1n probe1n 0 dc 0 ac 1 180
 chold3p o3p 0 1u
 chold3n o3n 0 1u
 
+* Every node carries 100 GOhm to ground: at ss MOS, -40 C the operating point with one bank bit on found
+* no solution without it (gmin and source stepping both failed at vtune 0.705 with bit 2). 10 pS is below a
+* millionth of the node's admittance at 1 GHz and of the bias currents' conductances.
+.options rshunt=1e10
+
 * model.sh fills in the model's control points.
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 #!/bin/sh
 set -e
-steady=$(/usr/bin/python3 tools/windows.py value steady)
-first=$(awk "BEGIN { printf \"%.12g\", $steady + 3e-12 }")
+impulse=$(/usr/bin/python3 tools/windows.py value isf_first)
+first=$(awk "BEGIN { printf \"%.12g\", $impulse + 3e-12 }")
 
 # --first is the middle of the first impulse, 3 ps after it starts to rise
 /usr/bin/python3 tools/phase_noise.py "$SIGNOFF_DIR/isf.txt" --stage "$SIGNOFF_DIR/stage.txt" \

@@ -15,12 +15,11 @@ vband2 band2 0 0
 .include $ROOT/benches/harness.inc
 
 * CHARGE IMPULSES INTO A RING NODE
-* 1 fC every 7 7/24 periods from steady, so that successive impulses step through the cycle in 24ths. The run
-* is written from 8 ns before the first impulse and ends 6.5 ns after the last.
+* 1 fC every 7 7/24 periods from isf_first, so that successive impulses step through the cycle in 24ths. The run
+* is written from running_record and ends 6.5 ns after the last impulse.
 .param charge = 1f width = 5p spacing = 2.9363n
-iisf 0 xvco.o1p pulse(0 {charge / width} {steady} 1p 1p {width - 1p} {spacing})
-.csparam isf_start = {steady - 8n}
-.csparam isf_stop = {steady + 74n}
+iisf 0 xvco.o1p pulse(0 {charge / width} {isf_first} 1p 1p {width - 1p} {spacing})
+.csparam isf_stop = {isf_first + 74n}
 
 * STAGE FIXTURE FOR .NOISE
 * A second bias chain and a stage whose inputs are held at points of the ring's cycle, loaded by the next stage.
@@ -85,8 +84,9 @@ foreach point -0.5 -0.4 -0.3 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3 0.4 0
 end
 
 alterparam offset = 0
+alterparam running = 1
 reset
-tran 5p $&isf_stop $&isf_start 5p
+tran 5p $&isf_stop $&running_record 5p
 wrdata isf.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o3p) v(xvco.o3n) i(vsupply) v(vdd)
 .endc
 .end

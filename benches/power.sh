@@ -2,7 +2,7 @@
 set -e
 half=$(awk "BEGIN { print $SIGNOFF_VDD / 2 }")
 waves="/usr/bin/python3 tools/waves.py"
-steady=$(/usr/bin/python3 tools/windows.py value steady)
+steady=$(/usr/bin/python3 tools/windows.py value running_record)
 file="$SIGNOFF_DIR/power.txt"
 
 $waves power "$file" --from "$steady" --current "i(vsupply)" --vdd vdd --clock clk_out --level "$half"

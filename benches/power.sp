@@ -9,7 +9,7 @@ PEARL supply power, and the buffer and divider at their fastest, band 0 at the t
 .include $ROOT/benches/windows.inc
 
 .param vtune = {vtune_top} push = 0
-.csparam power_stop = {steady + 20n}
+.csparam power_stop = {running_record + 20n}
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
@@ -20,7 +20,9 @@ vband2 band2 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p $&power_stop $&record 10p
+alterparam running = 1
+reset
+tran 10p $&power_stop $&running_record 10p
 wrdata power.txt v(vdd) i(vsupply) v(clk_out) v(div_out)
 .endc
 .end

@@ -9,7 +9,7 @@ PEARL supply pushing, band 3 at mid control, vdd 50 mV up and down with the cont
 .include $ROOT/benches/windows.inc
 
 .param vtune = {vtune_mid} push = 0
-.csparam pushing_stop = {steady + 20n}
+.csparam pushing_stop = {running_record + 20n}
 vband0 band0 0 {vdd + push}
 vband1 band1 0 {vdd + push}
 vband2 band2 0 0
@@ -20,10 +20,11 @@ vband2 band2 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+alterparam running = 1
 foreach step 0.05 0 -0.05
   alterparam push = $step
   reset
-  tran 10p $&pushing_stop $&record 10p
+  tran 10p $&pushing_stop $&running_record 10p
   wrdata pushing_$step v(clk_out)
   destroy all
 end
@@ -32,7 +33,7 @@ alterparam referred = 0
 foreach step 0.05 -0.05
   alterparam push = $step
   reset
-  tran 10p $&pushing_stop $&record 10p
+  tran 10p $&pushing_stop $&running_record 10p
   wrdata pushing_ground_$step v(clk_out)
   destroy all
 end

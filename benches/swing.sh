@@ -15,7 +15,7 @@ measure() {
 run() {
     wave=$1
     shift
-    windows=$(/usr/bin/python3 tools/windows.py slots --settle swing_settle "$@")
+    windows=$(/usr/bin/python3 tools/windows.py slots --start running_record --settle swing_settle "$@")
     while read -r start stop; do
         measure "$wave" "$start" "$stop"
     done <<EOF

@@ -9,14 +9,14 @@ PEARL swing, duty cycle and division in every band at mid control and in bands 0
 .include $ROOT/benches/windows.inc
 
 * BAND SCHEDULE
-* Slot k ends at edge(k+1), where code(k+1) takes over. At mid control the codes step 0 to 7 from record. At
-* the ends every later code is 7, and edge1 moves to the end of the setting's band 0 slot.
+* Slot k ends at edge(k+1), where code(k+1) takes over. At mid control the codes step 0 to 7 from
+* running_record. At the ends every later code is 7, and edge1 moves to the end of the setting's band 0 slot.
 .func bit0(code) {code - 2 * floor(code / 2)}
 .func bit1(code) {floor(code / 2) - 2 * floor(code / 4)}
 .func bit2(code) {floor(code / 4)}
 .param vtune = {vtune_mid} push = 0
 .param code1 = 1 code2 = 2 code3 = 3 code4 = 4 code5 = 5 code6 = 6 code7 = 7
-.param edge1 = {record + swing_mid0}
+.param edge1 = {running_record + swing_mid0}
 .param edge2 = {edge1 + swing_mid1} edge3 = {edge2 + swing_mid2} edge4 = {edge3 + swing_mid3}
 .param edge5 = {edge4 + swing_mid4} edge6 = {edge5 + swing_mid5} edge7 = {edge6 + swing_mid6}
 vband0 band0 0 pwl(0 0 {edge1} 0 {edge1 + 50p} {vdd * bit0(code1)} {edge2} {vdd * bit0(code1)}
@@ -38,17 +38,19 @@ vband2 band2 0 pwl(0 0 {edge1} 0 {edge1 + 50p} {vdd * bit2(code1)} {edge2} {vdd 
 
 * RUN ENDS
 .csparam stop_mid = {edge7 + swing_mid7}
-.csparam edge_bottom = {record + swing_bottom0}
-.csparam stop_bottom = {record + swing_bottom0 + swing_bottom7}
-.csparam edge_top = {record + swing_top0}
-.csparam stop_top = {record + swing_top0 + swing_top7}
+.csparam edge_bottom = {running_record + swing_bottom0}
+.csparam stop_bottom = {running_record + swing_bottom0 + swing_bottom7}
+.csparam edge_top = {running_record + swing_top0}
+.csparam stop_top = {running_record + swing_top0 + swing_top7}
 
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p $&stop_mid $&record 10p
+alterparam running = 1
+reset
+tran 10p $&stop_mid $&running_record 10p
 wrdata swing_mid.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out) v(xvco.vrep)
 destroy all
 
@@ -65,7 +67,7 @@ foreach point bottom top
   alterparam vtune = $&run_vtune
   alterparam edge1 = $&run_edge
   reset
-  tran 10p $&run_stop $&record 10p
+  tran 10p $&run_stop $&running_record 10p
   wrdata swing_{$point}.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out) v(xvco.vrep)
   destroy all
 end

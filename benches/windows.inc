@@ -7,12 +7,24 @@
 .param vtune_bottom = 0.65 vtune_mid = 0.76 vtune_top = 0.87
 
 * START OF THE MEASURING WINDOWS
-* The whole IP holds its full swing 44 ns after the enable at 2 ns at the slowest corner (startup bench, ss_hot).
-* Waveforms are written from record, the benches that step the band open their first slot there, and the
-* benches at one setting measure from steady. The core bench, the ring core alone, measures from core_steady.
+* The whole IP holds its full swing 45.4 ns after the enable at 2 ns at the slowest corner (startup bench, ss_hot).
+* The runs from enable write waveforms from record, the model bench opens its first slot there, and the vco
+* bench measures from steady. The core bench, the ring core alone, measures from core_steady.
 .param record = 53n
 .param steady = {record + 5n}
 .param core_steady = 40n
+
+* The benches of steady-state figures (swing, bands, power, pushing, pn, tails) start running instead, with
+* running = 1 in the harness, and write and measure from running_record. At ss_hot and ff_cold the ring, its
+* loop, the buffer and the divider settle within 15 ns of such a start, the duty cycle last, and running_record
+* adds 10 ns of margin. Bands 0 to 3 still differ from the runs from enable by up to 0.06% in frequency and 0.5%
+* in swing, at starts of 15 to 25 ns alike: the open switches of the banks leave floating nodes, which keep the
+* history of the start for longer than a run lasts. The pushing and pn figures follow the slow drift of
+* frequency that these nodes bring, and move as much in the runs from enable when their window starts 10 ns
+* later. The pn bench charges its first impulse 8 ns after running_record, so that its phase fit has crossings
+* before it.
+.param running_record = 25n
+.param isf_first = {running_record + 8n}
 
 * FREQUENCY SLOTS
 * The bands and model benches step the band every frequency_slot and count the ring from frequency_settle
@@ -21,36 +33,36 @@
 .param frequency_settle = 2n
 
 * SWING SLOTS
-* The swing bench steps the codes 0 to 7 at mid control in one run, and band 0 then band 7 at the bottom and
-* at the top of the window in two more. A slot holds the settling after its step (the start-up, in the first
-* slot of a run) and three whole divided periods, which take four rising edges of div_out wherever the first
-* one falls: slot = swing_settle + 1.1 x 4 x 8 / f, rounded up to 0.5 ns. f is the setting's frequency at
-* the slower of ss_hot and ss_cold, which is ss_hot at every setting today, and 1.1 is the margin for mismatch
-* and for the crossing corners, which all run faster. To derive the slots again, run
-* `signoff sim signoff/pearl.toml bands --corner ss_hot,ss_cold` and take f from the bands.table of each corner
-* (band, vtune, GHz).
+* The swing bench steps the codes 0 to 7 at mid control in one run, and band 0 then band 7 at the bottom and at
+* the top of the window in two more. A slot holds the settling after its step and three whole divided periods,
+* which take four rising edges of div_out wherever the first one falls: slot = swing_settle + 1.1 x 4 x 8 / f,
+* rounded up to 0.5 ns. f is the setting's frequency at the slower of ss_hot and ss_cold, which is ss_hot at
+* every setting today, and 1.1 is the margin for mismatch and for the crossing corners, which all run faster.
+* The first slot of a run opens at running_record, where the running start has settled, and needs no more than
+* the others. To derive the slots again, run `signoff sim signoff/pearl.toml bands --corner ss_hot,ss_cold` and
+* take f from the bands.table of each corner (band, vtune, GHz).
 *
 *   band   f at bottom, mid, top (GHz)   slot at bottom, mid, top (ns)
-*   0      2.268  2.473  2.804           17.5  16    14.5
-*   1             2.342                        17
-*   2             2.220                        17.5
-*   3             2.111                        18.5
-*   4             2.012                        19
-*   5             1.912                        20
-*   6             1.825                        21
-*   7      1.589  1.744  2.008           24    22    19.5
+*   0      2.362  2.576  2.908           16.5  15.5  14
+*   1             2.419                        16.5
+*   2             2.273                        17
+*   3             2.141                        18
+*   4             2.020                        19
+*   5             1.903                        20
+*   6             1.801                        21.5
+*   7      1.554  1.706  1.957           24.5  22.5  19.5
 .param swing_settle = 1.5n
-.param swing_mid0 = 16n
-.param swing_mid1 = 17n
-.param swing_mid2 = 17.5n
-.param swing_mid3 = 18.5n
+.param swing_mid0 = 15.5n
+.param swing_mid1 = 16.5n
+.param swing_mid2 = 17n
+.param swing_mid3 = 18n
 .param swing_mid4 = 19n
 .param swing_mid5 = 20n
-.param swing_mid6 = 21n
-.param swing_mid7 = 22n
-.param swing_bottom0 = 17.5n
-.param swing_bottom7 = 24n
-.param swing_top0 = 14.5n
+.param swing_mid6 = 21.5n
+.param swing_mid7 = 22.5n
+.param swing_bottom0 = 16.5n
+.param swing_bottom7 = 24.5n
+.param swing_top0 = 14n
 .param swing_top7 = 19.5n
 
 * CONTROL SECTIONS
@@ -59,3 +71,4 @@
 .csparam vtune_top = {vtune_top}
 .csparam record = {record}
 .csparam steady = {steady}
+.csparam running_record = {running_record}

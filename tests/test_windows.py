@@ -107,8 +107,10 @@ def test_bench_windows():
     values = windows.read()
     assert values["vtune_bottom"] < values["vtune_mid"] < values["vtune_top"]
     assert values["record"] < values["steady"]
+    assert 0 < values["running_record"] < values["record"]
+    assert values["running_record"] < values["isf_first"]
     names = [f"swing_mid{band}" for band in range(8)] + [f"swing_{end}{band}" for end in ("bottom", "top") for band in (0, 7)]
-    assert all(start < stop for start, stop in windows.slots(values, names, "swing_settle"))
+    assert all(start < stop for start, stop in windows.slots(values, names, "swing_settle", start="running_record"))
     assert all(start < stop for start, stop in windows.slots(values, ["frequency_slot"], "frequency_settle"))
 
 
@@ -116,10 +118,15 @@ def test_benches_type_no_window_of_their_own():
     """The fine-control points and the starts of the measuring windows live in benches/windows.inc alone."""
     values = windows.read()
     points = [f"{values[f'vtune_{name}']:g}" for name in ("bottom", "mid", "top")]
-    starts = [f"{1e9 * values[name]:g}" for name in ("record", "steady")]
+    starts = [f"{1e9 * values[name]:g}" for name in ("record", "steady", "running_record", "isf_first")]
     typed = re.compile(r"(?<![\w.])(" + "|".join(map(re.escape, points)) + r")(?![\w.])|(?<![\w.])("
                        + "|".join(map(re.escape, starts)) + r")(n|e-9)(?![\w.])")
     files = [*ROOT.glob("benches/*.sp"), *ROOT.glob("benches/*.sh"), *ROOT.glob("tb/*.sv"), ROOT / "tools/model_fit.py"]
     found = [f"{path.name}: {line.strip()}" for path in files for line in path.read_text().splitlines()
-             if typed.search(line)]
+             if typed.search(line) and not forced_swing(path, line)]
     assert found == []
+
+
+def forced_swing(path, line):
+    """The swing map's loop over forced DC swings, in volts of Vsw, which are no fine-control points."""
+    return path.name == "swingmap.sp" and line.split()[:2] == ["foreach", "forced"]
