@@ -39,8 +39,9 @@ model_run() {
 schedule=$($fit runs)
 vtunes=$($fit vtunes)
 runs=()
-while read -r vtune code2 stop; do
-    prepare model_ring "model_ring_$vtune" -e "s|\$VTUNE|$vtune|g" -e "s|\$CODE2|$code2|g" -e "s|\$STOP|$stop|g"
+while read -r vtune code2 stop first running; do
+    prepare model_ring "model_ring_$vtune" -e "s|\$VTUNE|$vtune|g" -e "s|\$CODE2|$code2|g" -e "s|\$STOP|$stop|g" \
+        -e "s|\$FIRST|$first|g" -e "s|\$RUNNING|$running|g"
     start "model_ring_$vtune"
 done <<< "$schedule"
 prepare model_admittance model_admittance -e "s|\$VTUNES|$vtunes|g"

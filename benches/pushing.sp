@@ -16,6 +16,8 @@ vband2 band2 0 0
 .include $ROOT/benches/harness.inc
 
 .options method=trap reltol=1e-3
+* Steps of at most 20 ps, 20 a period in band 3 at mid control; the frequencies come from interpolated
+* crossings.
 .control
 set num_threads=1
 set wr_singlescale
@@ -24,7 +26,7 @@ alterparam running = 1
 foreach step 0.05 0 -0.05
   alterparam push = $step
   reset
-  tran 10p $&pushing_stop $&running_record 10p
+  tran 10p $&pushing_stop $&running_record 20p
   wrdata pushing_$step v(clk_out)
   destroy all
 end
@@ -33,7 +35,7 @@ alterparam referred = 0
 foreach step 0.05 -0.05
   alterparam push = $step
   reset
-  tran 10p $&pushing_stop $&running_record 10p
+  tran 10p $&pushing_stop $&running_record 20p
   wrdata pushing_ground_$step v(clk_out)
   destroy all
 end

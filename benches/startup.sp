@@ -15,12 +15,13 @@ vband2 band2 0 {vdd}
 .include $ROOT/benches/harness.inc
 
 .options method=trap reltol=1e-3
+* Steps of at most 20 ps; t_full and the kick's margin are times of tens of ns.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) v(xvco.kick) v(xvco.vbn) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) i(vsupply)
-tran 10p 100n 0 10p
+tran 10p 100n 0 20p
 wrdata startup.txt v(en) v(xvco.kick) v(xvco.vbn) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) i(vsupply)
 destroy all
 
@@ -28,7 +29,7 @@ destroy all
 alterparam en_off = 60n
 alterparam en_on = 80n
 reset
-tran 10p 180n 0 10p
+tran 10p 180n 0 20p
 wrdata restart.txt v(en) v(xvco.kick) v(xvco.vbn) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) i(vsupply)
 .endc
 .end

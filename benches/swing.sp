@@ -44,13 +44,17 @@ vband2 band2 0 pwl(0 0 {edge1} 0 {edge1 + 50p} {vdd * bit2(code1)} {edge2} {vdd 
 .csparam stop_top = {running_record + swing_top0 + swing_top7}
 
 .options method=trap reltol=1e-3
+* Steps of at most 15 ps, 17 or more a period at the fastest setting (band 0 at the top of the window at
+* ff_cold, 3.96 GHz). tools/waves.py reads each peak at the vertex of a parabola through the samples. Steps of
+* 20 ps moved the swing by up to 0.91% and the duty cycle by up to 0.4 points against 10 ps at ff_cold (0.20%
+* and 0.08 points at ss_hot, one mismatch sample each), so 15 ps is kept.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alterparam running = 1
 reset
-tran 10p $&stop_mid $&running_record 10p
+tran 10p $&stop_mid $&running_record 15p
 wrdata swing_mid.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out) v(xvco.vrep)
 destroy all
 
@@ -67,7 +71,7 @@ foreach point bottom top
   alterparam vtune = $&run_vtune
   alterparam edge1 = $&run_edge
   reset
-  tran 10p $&run_stop $&running_record 10p
+  tran 10p $&run_stop $&running_record 15p
   wrdata swing_{$point}.txt v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) v(clk_out) v(div_out) v(xvco.vrep)
   destroy all
 end

@@ -34,8 +34,8 @@
 
 * SWING SLOTS
 * The swing bench steps the codes 0 to 7 at mid control in one run, and band 0 then band 7 at the bottom and at
-* the top of the window in two more. A slot holds the settling after its step and three whole divided periods,
-* which take four rising edges of div_out wherever the first one falls: slot = swing_settle + 1.1 x 4 x 8 / f,
+* the top of the window in two more. A slot holds the settling after its step and two whole divided periods,
+* which take three rising edges of div_out wherever the first one falls: slot = swing_settle + 1.1 x 3 x 8 / f,
 * rounded up to 0.5 ns. f is the setting's frequency at the slower of ss_hot and ss_cold, which is ss_hot at
 * every setting today, and 1.1 is the margin for mismatch and for the crossing corners, which all run faster.
 * The first slot of a run opens at running_record, where the running start has settled, and needs no more than
@@ -43,27 +43,27 @@
 * take f from the bands.table of each corner (band, vtune, GHz).
 *
 *   band   f at bottom, mid, top (GHz)   slot at bottom, mid, top (ns)
-*   0      2.362  2.576  2.908           16.5  15.5  14
-*   1             2.419                        16.5
-*   2             2.273                        17
-*   3             2.141                        18
-*   4             2.020                        19
-*   5             1.903                        20
-*   6             1.801                        21.5
-*   7      1.554  1.706  1.957           24.5  22.5  19.5
+*   0      2.362  2.576  2.908           13    12    11
+*   1             2.419                        12.5
+*   2             2.273                        13.5
+*   3             2.141                        14
+*   4             2.020                        15
+*   5             1.903                        15.5
+*   6             1.801                        16.5
+*   7      1.554  1.706  1.957           18.5  17    15
 .param swing_settle = 1.5n
-.param swing_mid0 = 15.5n
-.param swing_mid1 = 16.5n
-.param swing_mid2 = 17n
-.param swing_mid3 = 18n
-.param swing_mid4 = 19n
-.param swing_mid5 = 20n
-.param swing_mid6 = 21.5n
-.param swing_mid7 = 22.5n
-.param swing_bottom0 = 16.5n
-.param swing_bottom7 = 24.5n
-.param swing_top0 = 14n
-.param swing_top7 = 19.5n
+.param swing_mid0 = 12n
+.param swing_mid1 = 12.5n
+.param swing_mid2 = 13.5n
+.param swing_mid3 = 14n
+.param swing_mid4 = 15n
+.param swing_mid5 = 15.5n
+.param swing_mid6 = 16.5n
+.param swing_mid7 = 17n
+.param swing_bottom0 = 13n
+.param swing_bottom7 = 18.5n
+.param swing_top0 = 11n
+.param swing_top7 = 15n
 
 * CONTROL SECTIONS
 .csparam vtune_bottom = {vtune_bottom}

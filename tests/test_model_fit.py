@@ -54,7 +54,8 @@ def ring_wave(vtune, stop, frequency=true_frequency):
     """A sine on d3 whose frequency follows the transient's band schedule."""
     time = np.arange(0, stop, STEP)
     schedule = model_fit.SCHEDULE[vtune]
-    slot = np.clip(np.floor((time - model_fit.FIRST_WINDOW[1]) / model_fit.SLOT) + 1, 0, len(schedule) - 1).astype(int)
+    first = model_fit.first_window(vtune)[1]
+    slot = np.clip(np.floor((time - first) / model_fit.SLOT) + 1, 0, len(schedule) - 1).astype(int)
     freq = np.array([frequency(schedule[k], vtune) for k in slot]) * 1e9
     phase = np.concatenate(([0.0], np.cumsum(freq[:-1] * STEP)))
     return time, 0.4 * np.sin(2 * math.pi * phase + 0.3)
@@ -74,7 +75,7 @@ def clock_wave(time, f_ghz, edge_at=T_EDGE):
 
 def write_ring(folder, frequency=true_frequency, edge_at=T_EDGE):
     for vtune in model_fit.SCHEDULE:
-        stop = model_fit.FIRST_WINDOW[1] + model_fit.SLOT * (len(model_fit.SCHEDULE[vtune]) - 1) + 1e-9
+        stop = model_fit.first_window(vtune)[1] + model_fit.SLOT * (len(model_fit.SCHEDULE[vtune]) - 1) + 1e-9
         time, d3 = ring_wave(vtune, stop, frequency)
         columns = {"d3": d3}
         if vtune == model_fit.MID:
@@ -109,6 +110,9 @@ def test_windows_follow_the_schedule():
     assert model_fit.windows(0.8)[1] == (0, pytest.approx(61e-9), pytest.approx(65e-9))
     assert model_fit.windows(0.8)[7] == (7, pytest.approx(97e-9), pytest.approx(101e-9))
     assert [band for band, _, _ in model_fit.windows(0.95)] == [3, 0, 7]
+    # the runs away from mid control start running and open their first slot at running_record
+    assert model_fit.windows(0.95)[0] == (3, pytest.approx(25e-9), pytest.approx(31e-9))
+    assert model_fit.windows(0.95)[2] == (7, pytest.approx(39e-9), pytest.approx(43e-9))
 
 
 def test_ring_frequencies(tmp_path):
@@ -343,12 +347,15 @@ def test_points_and_runs_follow_the_window(tmp_path, capsys):
     assert model_fit.POINTS == (0.65, 0.725, 0.8, 0.875, 0.95)
     assert model_fit.main(["runs"]) == 0
     runs = [line.split() for line in capsys.readouterr().out.splitlines()]
-    assert {vtune: (code, float(stop)) for vtune, code, stop in runs} == {
-        "0.65": ("7", pytest.approx(71e-9)), "0.725": ("7", pytest.approx(71e-9)), "0.8": ("1", pytest.approx(101e-9)),
-        "0.875": ("7", pytest.approx(71e-9)), "0.95": ("7", pytest.approx(71e-9))}
+    assert {vtune: (code, float(stop), float(first), running) for vtune, code, stop, first, running in runs} == {
+        "0.65": ("7", pytest.approx(43e-9), pytest.approx(25e-9), "1"),
+        "0.725": ("7", pytest.approx(43e-9), pytest.approx(25e-9), "1"),
+        "0.8": ("1", pytest.approx(101e-9), pytest.approx(53e-9), "0"),
+        "0.875": ("7", pytest.approx(43e-9), pytest.approx(25e-9), "1"),
+        "0.95": ("7", pytest.approx(43e-9), pytest.approx(25e-9), "1")}
     path = tmp_path / "windows.inc"
     path.write_text(".param vtune_bottom = 0.55\n.param vtune_mid = 0.7\n.param vtune_top = 0.85\n.param record = 50n\n"
-                    ".param frequency_slot = 5n\n.param frequency_settle = 2n\n")
+                    ".param running_record = 20n\n.param frequency_slot = 5n\n.param frequency_settle = 2n\n")
     model_fit.use(windows.read(path))
     assert model_fit.POINTS == (0.55, 0.625, 0.7, 0.775, 0.85)
     assert model_fit.windows(0.7)[2] == (1, pytest.approx(62e-9), pytest.approx(65e-9))
@@ -359,7 +366,7 @@ def test_points_and_runs_follow_the_window(tmp_path, capsys):
 def test_window_that_does_not_rise_fails(tmp_path):
     path = tmp_path / "windows.inc"
     path.write_text(".param vtune_bottom = 0.95\n.param vtune_mid = 0.8\n.param vtune_top = 0.65\n.param record = 53n\n"
-                    ".param frequency_slot = 6n\n.param frequency_settle = 2n\n")
+                    ".param running_record = 25n\n.param frequency_slot = 6n\n.param frequency_settle = 2n\n")
     with pytest.raises(windows.WindowError):
         model_fit.use(windows.read(path))
 

@@ -64,6 +64,15 @@ def test_ratio_is_slow_period_over_fast(tmp_path, capsys):
     assert result["div_ratio"] == [pytest.approx(8, abs=1e-3)]
 
 
+def test_ratio_over_two_divided_cycles(tmp_path, capsys):
+    # 7.5 ns holds two whole cycles of the divided clock (rises at 0.5, 3.7 and 6.9 ns) and one is too few
+    time = np.arange(0, 7.5e-9, STEP)
+    path = table(tmp_path / "w.txt", time, {"fast": square(time, 2.5e9, 50), "slow": square(time, 2.5e9 / 8, 50, 0.5e-9)})
+    result = figures(capsys, "ratio", path, "--fast", "fast", "--slow", "slow", "--level", 0.6)
+    assert result["div_ratio"] == [pytest.approx(8, abs=1e-3)]
+    assert waves.main(["ratio", str(path), "--fast", "fast", "--slow", "slow", "--level", "0.6", "--to", "5e-9"]) == 1
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_pushing_over_nominal(tmp_path, capsys, order):
     time = np.arange(0, 8e-9, STEP)
@@ -114,6 +123,18 @@ def test_swing_per_pair(tmp_path, capsys, order):
     result = figures(capsys, "swing", path, "--pair", pairs[0], "--pair", pairs[1])
     expected = [400, 350][::order]
     assert result["swing_mv"] == [pytest.approx(value, abs=0.5) for value in expected]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_swing_between_samples(tmp_path, capsys, order):
+    # 20 samples a period with the peaks midway between samples: the greatest sample is 1.2% low
+    time = np.arange(0, 4e-9, 50e-12)
+    wave = np.sin(2 * np.pi * 1e9 * time + np.pi / 20)
+    columns = {"ap": 0.9 + 0.2 * wave, "an": 0.9 - 0.2 * wave, "bp": 0.9 - 0.15 * wave, "bn": 0.9 + 0.15 * wave}
+    path = table(tmp_path / "w.txt", time, columns)
+    pairs = ["ap,an", "bp,bn"][::order]
+    result = figures(capsys, "swing", path, "--pair", pairs[0], "--pair", pairs[1])
+    assert result["swing_mv"] == [pytest.approx(value, rel=1e-3) for value in [400, 300][::order]]
 
 
 def swing_table(path, low):

@@ -22,12 +22,14 @@ class FitError(Exception):
 
 # CONTROL POINTS AND RING RUNS
 # The five points are the ends and the middle of the fine-control window and the two points halfway between.
-# Each transient holds band 3 from enable to the end of the first slot and then steps through its codes every
-# slot, and the ring is counted from the settling time after each step. Bands 0 and 7 follow at every point,
-# because their frequencies set C0 there.
+# Each transient holds band 3 to the end of the first slot and then steps through its codes every slot, and the
+# ring is counted from the settling time after each step. Bands 0 and 7 follow at every point, because their
+# frequencies set C0 there. The run at mid control starts from enable, as t_start is taken from it, and its
+# first slot opens at record. The other four start running from their operating point, and open it at
+# running_record.
 
 def use(values):
-    global LOW, MID, HIGH, POINTS, SCHEDULE, FIRST_WINDOW, SLOT, SETTLE
+    global LOW, MID, HIGH, POINTS, SCHEDULE, OPENS, SLOT, SETTLE
     LOW, MID, HIGH = (window_file.value(values, f"vtune_{name}") for name in ("bottom", "mid", "top"))
     if not LOW < MID < HIGH:
         raise window_file.WindowError(f"the fine-control window {LOW:g}, {MID:g}, {HIGH:g} does not rise")
@@ -36,7 +38,12 @@ def use(values):
                 HIGH: (3, 0, 7)}
     SLOT = window_file.value(values, "frequency_slot")
     SETTLE = window_file.value(values, "frequency_settle")
-    FIRST_WINDOW = (window_file.value(values, "record"), window_file.value(values, "record") + SLOT)
+    OPENS = {vtune: window_file.value(values, "record" if vtune == MID else "running_record") for vtune in POINTS}
+
+
+def first_window(vtune):
+    """(start, stop) of band 3's slot in the transient at vtune."""
+    return OPENS[vtune], OPENS[vtune] + SLOT
 
 
 use(window_file.read())
@@ -44,9 +51,9 @@ use(window_file.read())
 
 def windows(vtune):
     """(band, start, stop) of every measured slot of one transient."""
-    found = [(SCHEDULE[vtune][0], *FIRST_WINDOW)]
+    found = [(SCHEDULE[vtune][0], *first_window(vtune))]
     for slot, band in enumerate(SCHEDULE[vtune][1:]):
-        begin = FIRST_WINDOW[1] + slot * SLOT
+        begin = first_window(vtune)[1] + slot * SLOT
         found.append((band, begin + SETTLE, begin + SLOT))
     return found
 
@@ -56,11 +63,13 @@ def ring_name(vtune):
 
 
 def ring_runs():
-    """vtune, second code and stop time of each ring run, for benches/model_ring.sp."""
+    """vtune, second code, stop time, opening of the first slot and running (1) or from enable (0) of each
+    ring run, for benches/model_ring.sp."""
     runs = []
     for vtune, codes in SCHEDULE.items():
         second = codes[2] if len(codes) > 2 else 1
-        runs.append(f"{vtune:g} {second} {FIRST_WINDOW[1] + SLOT * (len(codes) - 1):.6g}")
+        start, stop = first_window(vtune)
+        runs.append(f"{vtune:g} {second} {stop + SLOT * (len(codes) - 1):.6g} {start:.6g} {int(vtune != MID)}")
     return runs
 
 
@@ -101,9 +110,9 @@ def start_time(folder, vdd, f_mid):
     enables = waves.crossings(run.time, run.column("en"), vdd / 2, "rise")
     if len(enables) != 1:
         raise FitError(f"en rises {len(enables)} times in {ring_name(MID)}, expected once")
-    band3 = run.window(None, FIRST_WINDOW[1])
+    band3 = run.window(None, first_window(MID)[1])
     edge = first_steady_edge(band3.time, band3.column("clk_out"), vdd, 1e-9 / f_mid)
-    if edge <= enables[0] or edge >= FIRST_WINDOW[0]:
+    if edge <= enables[0] or edge >= first_window(MID)[0]:
         raise FitError(f"clk_out settles at {1e9 * edge:.4g} ns, outside en to the first window")
     return 1e9 * (edge - enables[0])
 

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 MIN_CYCLES = 3
+MIN_DIVIDED_CYCLES = 2  # whole cycles of the divided clock, each holding eight of the fast one
 QUALIFY = 0.9
 SETTLE_BAND = 0.1
 STILL_BAND = 0.05    # V of difference a ring stage must pass on both sides to count as a toggle
@@ -99,15 +100,15 @@ def crossings(time, values, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def whole_cycles(time, values, level, signal):
+def whole_cycles(time, values, level, signal, least=MIN_CYCLES):
     rises = crossings(time, values, level, "rise")
-    if len(rises) - 1 < MIN_CYCLES:
-        raise WaveError(f"{signal}: {max(len(rises) - 1, 0)} whole cycles, need {MIN_CYCLES}")
+    if len(rises) - 1 < least:
+        raise WaveError(f"{signal}: {max(len(rises) - 1, 0)} whole cycles, need {least}")
     return rises
 
 
-def period(time, values, level, signal):
-    rises = whole_cycles(time, values, level, signal)
+def period(time, values, level, signal, least=MIN_CYCLES):
+    rises = whole_cycles(time, values, level, signal, least)
     return (rises[-1] - rises[0]) / (len(rises) - 1)
 
 
@@ -125,7 +126,7 @@ def frequency(waves, signal, level):
 
 
 def ratio(waves, fast, slow, level):
-    slow_period = period(waves.time, waves.column(slow), level, slow)
+    slow_period = period(waves.time, waves.column(slow), level, slow, MIN_DIVIDED_CYCLES)
     return slow_period / period(waves.time, waves.column(fast), level, fast)
 
 
@@ -138,8 +139,22 @@ def duty(waves, signal, level):
     return 100 * high / (rises[-1] - rises[0])
 
 
+def peak(time, values):
+    """Greatest value, taken at the vertex of the parabola through the greatest sample and its two neighbours,
+    so that a wave sampled 20 times a period reads within about 0.05% of its peak rather than 1% low."""
+    index = int(np.argmax(values))
+    if index == 0 or index == len(values) - 1:
+        return values[index]
+    t = time[index - 1:index + 2] - time[index]
+    a, b, c = np.polyfit(t, values[index - 1:index + 2], 2)
+    if a >= 0:
+        return values[index]
+    vertex = min(max(-b / (2 * a), t[0]), t[2])
+    return max(values[index], a * vertex ** 2 + b * vertex + c)
+
+
 def swing(waves, pairs):
-    return [1e3 * np.max(np.abs(waves.column(p) - waves.column(n))) for p, n in pairs]
+    return [1e3 * peak(waves.time, np.abs(waves.column(p) - waves.column(n))) for p, n in pairs]
 
 
 def peak_ratios(waves, pairs, low, high):
