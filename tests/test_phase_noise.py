@@ -61,10 +61,21 @@ def test_phase_steps_recover_each_shift_with_its_sign():
     rises = np.arange(200) * PERIOD + 1e-9
     impulses = np.array([20e-9, 40e-9])
     rises = rises + np.where(rises > 20e-9, 2e-12, 0) + np.where(rises > 40e-9, -3e-12, 0)
-    period, origin, shifts = phase_noise.phase_steps(rises, impulses)
-    assert period == pytest.approx(PERIOD, rel=1e-9)
-    assert origin == pytest.approx(1e-9, abs=1e-16)
+    grid, shifts = phase_noise.phase_steps(rises, impulses)
+    assert grid.deriv()(100) == pytest.approx(PERIOD, rel=1e-9)
+    assert grid(0) == pytest.approx(1e-9, abs=1e-16)
     assert shifts == pytest.approx([2e-12, -3e-12], abs=1e-16)
+
+
+def test_phase_steps_see_through_a_drift_of_frequency():
+    # the period grows by 0.16 ps over 200 cycles, as the ring's does while the bank's open nodes settle, and a
+    # cubic part adds 2 ps by the end; a fit with a constant period reads the drift as steps of up to 0.6 ps
+    n = np.arange(200)
+    rises = n * PERIOD + 0.5 * 0.16e-12 / 200 * n ** 2 + 2e-15 * (n / 200) ** 3 * 1e3 + 1e-9
+    impulses = np.array([20e-9, 40e-9, 55e-9])
+    rises = rises + np.where(rises > 20e-9, 2e-12, 0) + np.where(rises > 40e-9, -3e-12, 0) + np.where(rises > 55e-9, 1e-12, 0)
+    grid, shifts = phase_noise.phase_steps(rises, impulses)
+    assert shifts == pytest.approx([2e-12, -3e-12, 1e-12], abs=1e-15)
 
 
 def test_a_lag_is_a_negative_phase_step_per_charge():

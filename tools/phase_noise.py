@@ -12,6 +12,7 @@ OFFSET = 1e6           # Hz, offset of the figure
 NODES = 6              # ring nodes, each with its own noise and the same ISF
 SETTLE = 0.8e-9        # s after an impulse before its crossings count again
 LEAD = 2.0e-9          # s of crossings before an impulse that set its phase
+DRIFT_ORDER = 3        # order of the grid polynomial: the period and a cubic drift of frequency
 
 
 # TABLES
@@ -65,10 +66,13 @@ def rppd_ratio(path, temp):
 # IMPULSE RESPONSE
 
 def phase_steps(rises, impulses):
-    """Period, grid origin and the time shift of the rising crossings at each impulse.
+    """Grid of the unperturbed crossings, as a polynomial in the cycle count, and the time shift of the rising
+    crossings at each impulse.
 
-    The crossings are fitted at once to c = c0 + k T + sum of the shifts of the impulses before them,
-    leaving out those that fall within SETTLE after an impulse.
+    The crossings are fitted at once to c(n) = grid(n) + sum of the shifts of the impulses before them, leaving out
+    those that fall within SETTLE after an impulse. grid is a polynomial of DRIFT_ORDER: its linear part is the
+    period, and the higher parts take the slow drift of the ring's frequency, which would otherwise be read as
+    phase steps.
     """
     if len(rises) < 8:
         raise WaveError(f"{len(rises)} rising crossings, too few for a phase fit")
@@ -86,19 +90,29 @@ def phase_steps(rises, impulses):
         if before < 2 or after < 2:
             raise WaveError(f"impulse at {impulse:.4g} s has too few crossings around it")
 
-    columns = [np.ones(len(rises)), cycle] + [(rises > impulse).astype(float) for impulse in impulses]
+    # the cycle count is scaled to 0..1 in the fit, so that the powers stay of one size
+    span = cycle[-1]
+    columns = [(cycle / span) ** power for power in range(DRIFT_ORDER + 1)]
+    columns += [(rises > impulse).astype(float) for impulse in impulses]
     matrix = np.array(columns).T[keep]
     solution, *_ = np.linalg.lstsq(matrix, rises[keep], rcond=None)
-    return solution[1], solution[0], solution[2:]
+    grid = np.polynomial.Polynomial(solution[:DRIFT_ORDER + 1], domain=[0, span], window=[0, 1])
+    return grid, solution[DRIFT_ORDER + 1:]
 
 
 def isf(time, node, impulses, charge):
-    """Phase of each impulse within the cycle (0 to 1) and its phase advance per charge (rad/C)."""
+    """Mean period, phase of each impulse within the cycle (0 to 1) and its phase advance per charge (rad/C)."""
     rises = crossings(time, node, 0.0, "rise")
-    period, origin, shifts = phase_steps(rises, impulses)
-    before = origin + np.concatenate(([0.0], np.cumsum(shifts)[:-1]))
-    phase = np.mod((impulses - before) / period, 1.0)
-    return period, phase, -2 * math.pi * shifts / period / charge
+    grid, shifts = phase_steps(rises, impulses)
+    slope = grid.deriv()
+    # the cycle count at each impulse on the grid shifted by the impulses before it, by Newton's method
+    target = impulses - np.concatenate(([0.0], np.cumsum(shifts)[:-1]))
+    count = (target - grid(0)) / slope(0)
+    for _ in range(8):
+        count -= (grid(count) - target) / slope(count)
+    last = grid.domain[1]
+    period = (grid(last) - grid(0)) / last
+    return period, np.mod(count, 1.0), -2 * math.pi * shifts / slope(count) / charge
 
 
 def cycle_mean(phase, values):
