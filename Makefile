@@ -29,10 +29,18 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The other configurations run side by side with signoff/pearl.toml, each into its own log, which is printed
+# whole once all have ended; any failure fails the target.
+OTHERS := $(filter-out $(CONFIG),$(CONFIGS))
 test: netlists layout
 	/usr/bin/python3 -m pytest -q tests
 	$(PYTHON_EXE) tools/rules.py $(GDS)
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@pids=""; for config in $(OTHERS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; signoff run $(CONFIG) || status=1; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHERS); do echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 signoff: netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -59,7 +67,7 @@ CROSSING_CORNERS := ss_cold_1v32,ff_hot_1v08,ff_wcs_cold_1v08,ff_wcs_cold_1v32,f
 CROSSING_BENCHES := vco startup loop bands swing power pushing gain idle model
 CROSSING_RUN     := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	-j $(JOBS) --out build/crossings
-MC_CORNERS       := tt,ff_hot,ff_cold,ss_hot,ss_cold
+MC_CORNERS       := ss_cold,ss_hot,tt,ff_cold,ff_hot
 MC_SAMPLES       := 30
 MC_RUN           := signoff sim $(CONFIG) swing --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 

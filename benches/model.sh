@@ -17,8 +17,9 @@ prepare() {
         -e "s|\$ROOT|$root|g" "${@:3}" "benches/$1.sp" > "$dir/$2.sp"
 }
 
+# The six runs go at a lower priority, so that they take the cores that the sign-off's other runs leave free.
 start() {
-    (cd "$dir" && exec ngspice -b "$1.sp" > "$1.log" 2>&1) &
+    (cd "$dir" && exec nice -n 5 ngspice -b "$1.sp" > "$1.log" 2>&1) &
     runs+=("$1:$!")
 }
 

@@ -24,5 +24,5 @@ EOF
 }
 
 run swing_mid.txt swing_mid0 swing_mid1 swing_mid2 swing_mid3 swing_mid4 swing_mid5 swing_mid6 swing_mid7
-run swing_bottom.txt swing_bottom0 swing_bottom7
-run swing_top.txt swing_top0 swing_top7
+run swing_bottom.txt swing_bottom0 swing_bottom7:swing_settle_step
+run swing_top.txt swing_top0 swing_top7:swing_settle_step

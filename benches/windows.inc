@@ -39,8 +39,12 @@
 * rounded up to 0.5 ns. f is the setting's frequency at the slower of ss_hot and ss_cold, which is ss_hot at
 * every setting today, and 1.1 is the margin for mismatch and for the crossing corners, which all run faster.
 * The first slot of a run opens at running_record, where the running start has settled, and needs no more than
-* the others. To derive the slots again, run `signoff sim signoff/pearl.toml bands --corner ss_hot,ss_cold` and
-* take f from the bands.table of each corner (band, vtune, GHz).
+* the others. At the ends the step from band 0 to band 7 lowers the frequency by a third, and the divider's
+* first output edge after it comes up to 120 ps early (ss_cold, one mismatch sample), so band 7's slot there
+* opens after swing_settle_step, one divided period at the slowest band-7 frequency with 10% margin plus
+* swing_settle: slot = swing_settle_step + 1.1 x 3 x 8 / f. To derive the slots again, run
+* `signoff sim signoff/pearl.toml bands --corner ss_hot,ss_cold` and take f from the bands.table of each corner
+* (band, vtune, GHz).
 *
 *   band   f at bottom, mid, top (GHz)   slot at bottom, mid, top (ns)
 *   0      2.362  2.576  2.908           13    12    11
@@ -50,8 +54,9 @@
 *   4             2.020                        15
 *   5             1.903                        15.5
 *   6             1.801                        16.5
-*   7      1.554  1.706  1.957           18.5  17    15
+*   7      1.554  1.706  1.957           24.5  17    21
 .param swing_settle = 1.5n
+.param swing_settle_step = 7.5n
 .param swing_mid0 = 12n
 .param swing_mid1 = 12.5n
 .param swing_mid2 = 13.5n
@@ -61,9 +66,9 @@
 .param swing_mid6 = 16.5n
 .param swing_mid7 = 17n
 .param swing_bottom0 = 13n
-.param swing_bottom7 = 18.5n
+.param swing_bottom7 = 24.5n
 .param swing_top0 = 11n
-.param swing_top7 = 15n
+.param swing_top7 = 21n
 
 * CONTROL SECTIONS
 .csparam vtune_bottom = {vtune_bottom}

@@ -49,6 +49,16 @@ def test_slots_follow_each_other_from_record(tmp_path):
     assert windows.slots(values, ["second"], "settle", start="steady") == [pytest.approx((59.5e-9, 80e-9))]
 
 
+def test_slot_with_a_settling_of_its_own(tmp_path):
+    values = windows.read(write(tmp_path))
+    found = windows.slots(values, ["second", "second:twice", "first"], "settle")
+    assert found == [pytest.approx(pair) for pair in [(54.5e-9, 75e-9), (85e-9, 97e-9), (98.5e-9, 113e-9)]]
+    with pytest.raises(windows.WindowError, match="settling"):
+        windows.slots(values, ["first:second"], "settle")
+    with pytest.raises(windows.WindowError, match="no third"):
+        windows.slots(values, ["first:third"], "settle")
+
+
 def test_slot_no_longer_than_its_settling_fails(tmp_path):
     values = windows.read(write(tmp_path))
     with pytest.raises(windows.WindowError, match="settling"):
@@ -109,7 +119,8 @@ def test_bench_windows():
     assert values["record"] < values["steady"]
     assert 0 < values["running_record"] < values["record"]
     assert values["running_record"] < values["isf_first"]
-    names = [f"swing_mid{band}" for band in range(8)] + [f"swing_{end}{band}" for end in ("bottom", "top") for band in (0, 7)]
+    names = [f"swing_mid{band}" for band in range(8)] + [f"swing_{end}0" for end in ("bottom", "top")]
+    names += [f"swing_{end}7:swing_settle_step" for end in ("bottom", "top")]
     assert all(start < stop for start, stop in windows.slots(values, names, "swing_settle", start="running_record"))
     assert all(start < stop for start, stop in windows.slots(values, ["frequency_slot"], "frequency_settle"))
 

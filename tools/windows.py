@@ -110,13 +110,17 @@ def value(values, name):
 
 
 def slots(values, names, settle, start="record"):
-    """(from, to) of slots that follow each other from start, each measured from settle after it opens."""
+    """(from, to) of slots that follow each other from start, each measured from settle after it opens.
+
+    A name written as LENGTH:SETTLE gives that slot a settling of its own.
+    """
     begin, found = value(values, start), []
     for name in names:
-        length = value(values, name)
-        if length <= value(values, settle):
+        name, _, own = name.partition(":")
+        length, wait = value(values, name), value(values, own or settle)
+        if length <= wait:
             raise WindowError(f"{name} is no longer than its settling")
-        found.append((begin + value(values, settle), begin + length))
+        found.append((begin + wait, begin + length))
         begin += length
     return found
 
