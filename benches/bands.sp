@@ -17,8 +17,6 @@ vband2 band2 0 pulse(0 {vdd} {running_record + 4 * slot} 50p 50p {4 * slot - 50p
 .csparam bands_stop = {running_record + 8 * slot}
 
 .options method=trap reltol=1e-3
-* Steps of at most 20 ps, 13 or more a period in the fastest band (band 0 at the top of the window at ff_cold,
-* 3.96 GHz); the frequencies come from interpolated crossings.
 .control
 set num_threads=1
 set wr_singlescale
@@ -28,7 +26,7 @@ foreach point bottom mid top
   let run_vtune = vtune_$point
   alterparam vtune = $&run_vtune
   reset
-  tran 10p $&bands_stop $&running_record 20p
+  tran 10p $&bands_stop $&running_record 10p
   let d3 = v(xvco.o3p) - v(xvco.o3n)
   wrdata bands_{$point}.txt d3
   destroy all

@@ -35,8 +35,6 @@ vband2 band2 0 pwl(0 {vdd * bit2(3)} {edge1} {vdd * bit2(3)} {edge1 + 50p} {vdd 
 + {edge6} {vdd * bit2(code5)} {edge6 + 50p} {vdd * bit2(code6)} {edge7} {vdd * bit2(code6)} {edge7 + 50p} {vdd * bit2(code7)})
 .include $ROOT/benches/harness.inc
 
-* Steps of at most 20 ps, 13 or more a period in the fastest band (band 0 at the top of the window at ff_cold,
-* 3.96 GHz); the frequencies come from interpolated crossings.
 .control
 set num_threads=1
 set wr_singlescale
@@ -44,7 +42,7 @@ set wr_vecnames
 alterparam running = $RUNNING
 reset
 save v(en) v(clk_out) v(xvco.o3p) v(xvco.o3n)
-tran 10p $STOP 0 20p
+tran 10p $STOP 0 10p
 let d3 = v(xvco.o3p) - v(xvco.o3n)
 wrdata ring_$VTUNE d3 v(clk_out) v(en)
 .endc

@@ -16,8 +16,6 @@ vband2 band2 0 0
 .include $ROOT/benches/harness.inc
 
 .options method=trap reltol=1e-3
-* Steps of at most 20 ps, 20 a period in band 3 at mid control; the frequencies come from interpolated
-* crossings.
 .control
 set num_threads=1
 set wr_singlescale
@@ -26,7 +24,7 @@ alterparam running = 1
 foreach step 0.05 0 -0.05
   alterparam push = $step
   reset
-  tran 10p $&pushing_stop $&running_record 20p
+  tran 10p $&pushing_stop $&running_record 10p
   wrdata pushing_$step v(clk_out)
   destroy all
 end
@@ -35,7 +33,7 @@ alterparam referred = 0
 foreach step 0.05 -0.05
   alterparam push = $step
   reset
-  tran 10p $&pushing_stop $&running_record 20p
+  tran 10p $&pushing_stop $&running_record 10p
   wrdata pushing_ground_$step v(clk_out)
   destroy all
 end

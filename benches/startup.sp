@@ -15,7 +15,8 @@ vband2 band2 0 {vdd}
 .include $ROOT/benches/harness.inc
 
 .options method=trap reltol=1e-3
-* Steps of at most 20 ps; t_full and the kick's margin are times of tens of ns.
+* Steps of at most 20 ps: against 10 ps, t_full and the kick's margin moved by less than 0.01 ns at the five
+* corners (clean-clone CI runs before and after), as they are times of tens of ns.
 .control
 set num_threads=1
 set wr_singlescale
