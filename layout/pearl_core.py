@@ -268,7 +268,8 @@ def draw_stage(side):
     for index in range(TAIL_NG):
         tail.gate_head(stage, index, Y_VBN)
     hline(stage, "Metal1", tail.gates[0] - 0.2, tail.gates[-1] + 0.2, Y_VBN, 0.24)
-    stack(stage, 0, Y_VBN, "Metal1", "Metal2", columns=2)
+    # one via: the pad of two would come within 0.18 um of the tail straps' Metal2 (M2.b asks 0.21)
+    stack(stage, 0, Y_VBN, "Metal1", "Metal2")
     vline(stage, "Metal2", 0, Y_VBN, Y_LINE["vbn"], 0.3)
     stack(stage, 0, Y_LINE["vbn"], "Metal2", "Metal3", rows=2)
 
