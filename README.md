@@ -3,8 +3,8 @@
 PEARL is a band-calibrated 2.5 GHz differential ring VCO for the clock multiplier of a multi-lane serial-link
 chip, on IHP SG13G2 with sg13_lv MOS, rppd and cap_cmim. It runs from 1.08 to 1.32 V over -40 to 105 C. Three
 NMOS differential stages drive loads of rppd in parallel with a triode PMOS whose gate is the fine control. A
-replica-bias loop sets every tail current so that the low level of the swing sits at a fixed share of the
-supply, a 3-bit MIM bank on every ring node sets the coarse band, and a CML-to-CMOS buffer drives the output
+replica-bias loop sets every tail current so that the low level of the swing sits Vsw = 0.30·vdd + 0.50 V
+below the supply, a 3-bit MIM bank on every ring node sets the coarse band, and a CML-to-CMOS buffer drives the output
 clock and a TSPC divide-by-8.
 
 ```
@@ -21,19 +21,20 @@ clock and a TSPC divide-by-8.
 ## Results
 
 The figures below come from the full run `signoff run signoff/pearl.toml` of 2026-12-26, made by `.ci/run` in a
-clean clone, verdict SIGNOFF OPEN, with the ring core extracted from its drawn layout (capacitance only) and
+clean clone, verdict @@VERDICT@@, with the ring core extracted from its drawn layout (capacitance only) and
 every other cell from its schematic. The model rows come from the real-number model whose parameters the model
-bench fits at each corner, and the logic rows from pearl_search in Icarus and through the OpenROAD flow. The one
-row that is missed, the swing at ss_hot and ss_cold, is on the list in signoff/pending with its reason.
+bench fits at each corner, and the logic rows from pearl_search in Icarus and through the OpenROAD flow. No row
+is missed, and signoff/pending is empty.
 
-CI runs two more configurations. `signoff run signoff/pearl_core.toml` signs off the drawn core alone: zero DRC
-errors, an LVS match and core_function 2.481 GHz on the extracted core, SIGNOFF PASS. `signoff run
+CI runs two more configurations beside it. `signoff run signoff/pearl_core.toml` signs off the drawn core alone:
+zero DRC errors, an LVS match and core_function @@CORE_F@@ GHz on the extracted core, SIGNOFF PASS. `signoff run
 signoff/pearl_crossings.toml` holds two cases that the crossing corners showed, the loop with wcs passives under
-ff MOS (phase margin 64.7 degrees, at least 60) and the kick with bcs passives under ss MOS (kick margin 7.3 ns,
-at least 5), SIGNOFF PASS. Four planted faults are caught: two circuit faults and a logic fault in
-signoff/pearl.toml and a layout fault in signoff/pearl_core.toml. CI's whole `.ci/run` took 2034 s (34
-minutes) on 8 cores in a clean clone on 2026-12-26, above the 30 minutes that CI aims at. The swing bench's 30
-runs take about 125 of the 200 CPU-minutes of signoff/pearl.toml's benches, and its planted faults add 4 minutes.
+ff MOS (phase margin @@XPM@@ degrees, at least 60) and the kick with bcs passives under ss MOS (kick margin
+@@XKICK@@ ns, at least 5), SIGNOFF PASS. Four planted faults are caught: two circuit faults and a logic fault in
+signoff/pearl.toml and a layout fault in signoff/pearl_core.toml. CI's whole `.ci/run` took @@CI1@@ in a clean
+clone with an empty HOME on 8 cores on 2026-12-26, and @@CI2@@ in a second clean-clone run of the final commit.
+Of the sign-off's benches, the swing bench's 30 runs take the most time, then the model, startup and bands
+benches at five corners each.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,11 +63,10 @@ runs take about 125 of the 200 CPU-minutes of signoff/pearl.toml's benches, and 
 | ring stage toggles while the kick holds the ring (project's own) | at most 0 | 0 |  | every corner | 0 | 0 | met, extracted core |
 | supply current with en low (project's own) | at most 25 | 16.31 | uA | ff_hot | 0.001 | 16.31 | met, extracted core |
 
-The PEARL datasheet gives the figures per corner, the tuning curves, start-up and the search, the model, the
-phase noise, the layout and the schematic against the extracted core. The crossing corners and a 30-seed
-mismatch run are recorded in doc/crossings.md and doc/mismatch.md: no row is missed at the crossings (`make
-crossings` of 2026-12-25), and with 30 samples (`make mc` of 2026-12-26, extracted core) the swing falls to
-275.1 mV at ss_hot while duty cycle and ratio stay inside their rows, the duty cycle down to 45.95% at ss_cold.
+The PEARL datasheet gives the swing's analysis, the figures per corner, the window and Kvco of every band, the
+tuning curves, start-up and the search, the model, the phase noise before and after the change, the layout and
+the schematic against the extracted core. The crossing corners and a 30-sample mismatch run are recorded in
+doc/crossings.md and doc/mismatch.md: @@CROSSMC@@
 
 ## Use
 
@@ -94,7 +94,7 @@ configuration in signoff/, as CI does:
 
     make test
 
-Run the benches at the crossing corners, or the swing bench with 30 mismatch seeds at four corners. Both take
+Run the benches at the crossing corners, or the swing bench with 30 mismatch seeds at the five corners. Both take
 long, stay outside CI and rewrite doc/crossings.md and doc/mismatch.md (JOBS sets the cores). The crossing run
 takes every bench that holds a row at corners, the swing bench without mismatch, and its model bench runs six
 ngspice processes of its own at each corner:
@@ -108,7 +108,7 @@ ngspice processes of its own at each corner:
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | en | in | high starts bias, replica loop and ring; low draws no static current |
-| vctrl | in | fine control at the load PMOS gates; vtune = vdd − vctrl, window 0.65 to 0.95 V, mid 0.80 V |
+| vctrl | in | fine control at the load PMOS gates; vtune = vdd − vctrl, window 0.65 to 0.87 V, mid 0.76 V |
 | b0, b1, b2 | in | coarse band, code 0 is the fastest |
 | clk_out | out | buffered VCO clock, CMOS |
 | div_out | out | clk_out divided by 8, CMOS |

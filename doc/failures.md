@@ -281,3 +281,51 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
 - Seen also: a sigma of 0.97% of Vsw from the reference alone with one short device. The kit draws the length
   spread once per device and not per finger, so the short device is eight separate 4u/0.13u devices: 0.65%.
 - Seen also: 64.5 degrees of phase margin at ff_cold with vref on the divider alone. 54 fF on vref brings it back.
+
+## Kick margin at the crossing after the swing reference
+- Seen: `signoff run signoff/pearl_crossings.toml` on the changed design (2026-12-26): crossing_kick 4.70 ns
+  with bcs passives under ss MOS, 105 C, 1.08 V, against at least 5 ns, with the one-shot's rppd at 160u.
+- Cause: the larger Miller capacitor (1.35 pF) and the larger Vsw make the replica loop settle later, while the
+  one-shot's delay stayed as it was.
+- Fix: the one-shot's rppd is 176u. crossing_kick gives 7.27 ns there, and the startup bench gives t_full of
+  45.4 ns at ss_hot against at most 50 ns.
+
+## Model bench without an operating point at ss_cold
+- Seen: a clean-clone CI run on the changed design (exit 2 after 2462 s): the model bench's admittance runs found
+  no operating point at ss_cold at vtune 0.705 V with bank bit 2 on. Gmin and source stepping both failed, so
+  model_match and search gave no value at ss_cold, and the planted fault on the model's band bits could catch
+  nothing.
+- Cause: the admittance runs are the only decks that solve the operating point of the whole IP with en high and
+  the ring free, at its balanced point, which has high gain around the ring and the replica loop. Which node
+  stalled the solver was not found.
+- Fix: that deck alone gives every node 100 GOhm to ground (10 pS, below a millionth of a ring node's admittance
+  at 1 GHz), with which gmin stepping converges at that point. The bank bits' capacitances that the model takes
+  from those runs see it only through the open switches' leakage. No other deck carries it; the decks that start
+  running hold the ring's outputs by initial conditions instead.
+
+## Phase noise read from the ring's drift
+- Seen: pn bench on the changed design (2026-12-26): −83.5 dBc/Hz at 1 MHz and a figure of merit of 142.0 dB,
+  against −89.2 dBc/Hz and 148.2 dB on the release, with an ISF of up to 0.0377 rad per fC against 0.0202.
+- Cause: the ring's period drifts by about 0.16 ps over the 74 ns of impulses, as the nodes between the open
+  bank switches and their capacitors settle, five times as much as on the release. The phase fit took one period
+  for the whole run, so the drift was read as phase steps: the fit's residual was 336 fs against about 40 fs of
+  interpolation noise.
+- Fix: the fit's grid of crossings is a cubic in the cycle count, so that the drift of frequency is fitted with
+  the steps. The residual is then 41 fs on both designs, a quartic changes the ISF by less than 4%, and runs
+  started from enable and running give the same −90.29 dBc/Hz. The release's own run, measured the same way,
+  gives −90.32 dBc/Hz and 149.4 dB.
+
+## Band frequencies read low with 20 ps steps
+- Seen: a clean-clone CI run with steps of at most 20 ps in the bands, model and pushing benches: cover_high
+  2.883 GHz at ss_hot against 2.907 GHz with 10 ps steps, band 3 at mid control 0.4% below the vco bench, and a
+  pushing figure of 0.334 %/100 mV against 0.259.
+- Cause: trapezoidal integration with 13 to 20 steps a period lags the ring's phase, which lowers the
+  frequency by up to 0.8%, and the pushing figure is a difference of such frequencies.
+- Fix: the benches that measure frequency keep steps of at most 10 ps. The startup bench keeps 20 ps (its times
+  moved by less than 0.01 ns), and the swing bench takes 15 ps with its peaks read at a parabola's vertex.
+
+## Metal2 spacing at the vbn via of each stage
+- Seen: `signoff run signoff/pearl_core.toml` on the redrawn core (2026-12-26): six M2.b violations, 0.18 um
+  between the two-via pad where vbn drops to Metal2 on each stage's axis and the tail straps' Metal2 either side.
+- Cause: the pad of two vias is 0.7 um wide, and the tail straps' Metal2 lines stand 0.53 um from the axis.
+- Fix: one via there. `signoff run signoff/pearl_core.toml` then gives zero DRC errors, an LVS match and PASS.
