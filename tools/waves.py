@@ -141,7 +141,7 @@ def duty(waves, signal, level):
 
 def peak(time, values):
     """Greatest value, taken at the vertex of the parabola through the greatest sample and its two neighbours,
-    so that a wave sampled 20 times a period reads within about 0.05% of its peak rather than 1% low."""
+    so that a sine sampled 20 times a period reads within 0.1% of its peak rather than up to 1.2% low."""
     index = int(np.argmax(values))
     if index == 0 or index == len(values) - 1:
         return values[index]

@@ -290,13 +290,11 @@ The figures per corner below come from the same full run, from the bench named b
 | Supply current with en low (µA) | 0.202 | 0.00103 | 1.09 | 0.047 | 17.3 | idle |
 
 Over all corners, with six mismatch samples each, every band at mid control and bands 0 and 7 at both ends
-of the window (swing bench):
+of the window (swing bench; the table per corner is in the section Swing):
 
-- Peak differential swing 279.7 to 460.8 mV. The specification asks for 300 to 500 mV. 18 of 1080 values are
-  below it, 15 at ss_hot and 3 at ss_cold, the least in band 7 at the top of the window. This row is open (see
-  the design failures and the pending list).
-- clk_out duty cycle 48.9 to 51.6%, widest at ss_cold.
-- clk_out over div_out 7.998 to 8.002.
+- Peak differential swing @@SWRANGE@@, against 300 to 500 mV, the least in band 7 at the top of the window.
+- clk_out duty cycle @@DUTYRANGE@@.
+- clk_out over div_out @@DIVRANGE@@.
 
 Other rows of the full run: stage gain at balance 4.47 to 4.90 at ss_cold over the window (gain bench, the
 ratio of adjacent stage outputs in the closed ring), supply power 10.27 mW at tt in band 0 at the top of the
