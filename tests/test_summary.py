@@ -154,7 +154,7 @@ def test_crossings_met_everywhere_passes(tmp_path):
     (spec / "power" / "ff_x" / "post.log").write_text("p_mw = 11.8\nduty_pct = 45.1\ndiv_ratio = 7.981\n")
     (spec / "vco" / "ff_x" / "post.log").write_text("f_vco_ghz = 2.61\ndiv_ratio = 8.0199\n")
     (spec / "swing" / "ff_x" / "post.log").write_text("swing_mv = 300\nswing_mv = 499.9\nduty_pct = 50\ndiv_ratio = 8\n")
-    (spec / "model" / "ff_x" / "run.log").write_text("f_error_pct = 3\nsearch_margin_pct = 10\n")
+    (spec / "model" / "ff_x" / "command.log").write_text("f_error_pct = 3\nsearch_margin_pct = 10\n")
     log = tmp_path / "crossings.log"
     lines = (ROOT / CASE / "crossings.log").read_text().splitlines(True)
     log.write_text("".join("startup ff_x: t_full_ns=49.9\n" if line.startswith("startup ff_x:") else line for line in lines))
@@ -197,7 +197,7 @@ def test_missing_borrowed_figure_fails(tmp_path):
 def test_missing_swing_or_model_figure_fails(tmp_path):
     run = copy(tmp_path, "crossings")
     (run / "spec" / "swing" / "ss_x" / "post.log").write_text("swing_mv = 420\nduty_pct = 50\n")
-    (run / "spec" / "model" / "ss_x" / "run.log").write_text("t_start_ns = 24.1\nf_error_pct = 2.2\n")
+    (run / "spec" / "model" / "ss_x" / "command.log").write_text("t_start_ns = 24.1\nf_error_pct = 2.2\n")
     out = tmp_path / "crossings.md"
     assert crossings(run, out) == 1
     failures = section(out.read_text(), "Failures")

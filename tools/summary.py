@@ -110,8 +110,9 @@ def read_values(path, rows):
 
 
 def printed(folder):
+    # a deck's run prints into run.log and its post script into post.log; a command bench prints into command.log
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         try:
             text = (folder / log).read_text(errors="replace")
         except FileNotFoundError:
