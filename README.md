@@ -27,10 +27,10 @@ bench fits at each corner, and the logic rows from pearl_search in Icarus and th
 is missed, and signoff/pending is empty.
 
 CI runs two more configurations beside it. `signoff run signoff/pearl_core.toml` signs off the drawn core alone:
-zero DRC errors, an LVS match and core_function @@CORE_F@@ GHz on the extracted core, SIGNOFF PASS. `signoff run
+zero DRC errors, an LVS match and core_function 2.523 GHz on the extracted core, SIGNOFF PASS. `signoff run
 signoff/pearl_crossings.toml` holds two cases that the crossing corners showed, the loop with wcs passives under
-ff MOS (phase margin @@XPM@@ degrees, at least 60) and the kick with bcs passives under ss MOS (kick margin
-@@XKICK@@ ns, at least 5), SIGNOFF PASS. Four planted faults are caught: two circuit faults and a logic fault in
+ff MOS (phase margin 63.2 degrees, at least 60) and the kick with bcs passives under ss MOS (kick margin
+7.26 ns, at least 5), SIGNOFF PASS. Four planted faults are caught: two circuit faults and a logic fault in
 signoff/pearl.toml and a layout fault in signoff/pearl_core.toml. CI's whole `.ci/run` took @@CI1@@ in a clean
 clone with an empty HOME on 8 cores on 2026-12-26, and @@CI2@@ in a second clean-clone run of the final commit.
 Of the sign-off's benches, the swing bench's 30 runs take the most time, then the model, startup and bands
@@ -38,30 +38,30 @@ benches at five corners each.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole IP from enable, middle band 3 at mid control: VCO frequency | at least 2.3, at most 2.7 | 2.4834 | GHz | tt | 2.4834 | 2.4834 | met, extracted core |
-| whole IP from enable, band 3 at mid control: VCO frequency over divided frequency | at least 7.98, at most 8.02 | 7.9997 |  | ss_cold | 7.9997 | 8.0000 | met, extracted core |
-| enable to 90% of the settled peak differential swing, band 7 at the bottom of the fine range, from enable and after 20 ns low | at most 50 | 41.48 | ns | ss_hot | 26.44 | 41.48 | met, extracted core |
-| small-signal gain of each ring stage at balance, over the fine range | at least 3 | 3.903 |  | ss_cold | 3.903 | 4.395 | met, extracted core |
-| replica-bias loop phase margin at both ends of the fine range | at least 60 | 65.51 | deg | ff_cold | 65.51 | 90.08 | met, extracted core |
-| lower edge of the contiguous range that the bands cover together | at most 2.3 | 2.235 | GHz | ff_cold | 1.589 | 2.235 | met, extracted core |
-| upper edge of the contiguous range that the bands cover together | at least 2.7 | 2.804 | GHz | ss_hot | 2.804 | 3.876 | met, extracted core |
-| overlap of each adjacent band pair, as a share of the smaller fine range | at least 30 | 73.99 | % | ff_hot | 73.99 | 85.51 | met, extracted core |
-| peak differential swing, every band at mid control and bands 0 and 7 at the ends of the fine range (mismatch) | at least 300, at most 500 | 279.7 | mV | ss_hot sample 6 | 279.7 | 460.8 | missed, extracted core |
-| CML-to-CMOS buffer output duty cycle, same settings (mismatch) | at least 45, at most 55 | 51.63 | % | ss_cold sample 1 | 48.89 | 51.63 | met, extracted core |
-| VCO frequency over divided frequency, same settings (mismatch) | at least 7.98, at most 8.02 | 7.9976 |  | ss_hot sample 2 | 7.9976 | 8.0024 | met, extracted core |
-| supply power of the whole IP at the top of the fine range in band 0 | at most 11 | 9.023 | mW | tt | 9.023 | 9.023 | met, extracted core |
-| frequency change per 100 mV of supply, band 3 at mid control | at most 1 | 0.941 | %/100mV | tt | 0.941 | 0.941 | met, extracted core (stretch) |
-| phase noise at 1 MHz offset, estimated from the stages' .noise | no limit | −89.19 | dBc/Hz | tt | −89.19 | −89.19 | printed, extracted core, estimate (stretch) |
-| real-number model frequency against the transistors, every band at mid control and bands 0 and 7 at the ends | at most 3 | 2.468 | % | ff_cold | 1.495 | 2.468 | met, model |
-| 2.5 GHz from the nearer end of the chosen band's fine range after the search | at least 10 | 34.37 | % | ff_cold | 34.37 | 41.29 | met, model with logic |
-| failed checks of the self-checking search bench around the model | at most 0 | 0 |  | Icarus | 0 | 0 | met, logic |
-| outputs still unknown after reset | at most 0 | 0 |  | Icarus | 0 | 0 | met, logic |
-| worst setup slack of the routed search logic at the slow and fast corners with 5% derate | at least 0 | 0.2069 | ns | slow | 0.2069 | 0.9682 | met, routed logic |
-| worst hold slack of the routed search logic at the slow and fast corners with 5% derate | at least 0 | 0.0525 | ns | fast | 0.0525 | 0.1949 | met, routed logic |
-| detailed-route violations of the search logic | at most 0 | 0 |  |  | 0 | 0 | met, routed logic |
-| kick release after vbn has settled within 10%, from enable and after 20 ns low (project's own) | at least 5 | 13.84 | ns | ss_cold | 13.84 | 24.77 | met, extracted core |
-| ring stage toggles while the kick holds the ring (project's own) | at most 0 | 0 |  | every corner | 0 | 0 | met, extracted core |
-| supply current with en low (project's own) | at most 25 | 16.31 | uA | ff_hot | 0.001 | 16.31 | met, extracted core |
+| whole IP from enable, middle band 3 at mid control: VCO frequency | at least 2.3, at most 2.7 | 2.4785 | GHz | tt | 2.4785 | 2.4785 | met, extracted core |
+| whole IP from enable, band 3 at mid control: VCO frequency over divided frequency | at least 7.98, at most 8.02 | 7.9996 |  | ss_hot | 7.9996 | 8.0002 | met, extracted core |
+| enable to 90% of the settled peak differential swing, replica loop included, band 7 at the bottom of the fine range | at most 50 | 45.351 | ns | ss_hot | 28.835 | 45.351 | met, extracted core |
+| small-signal gain of each ring stage at balance, over the fine range | at least 3 | 4.4709 |  | ss_cold | 4.4709 | 4.8957 | met, extracted core |
+| replica-bias loop phase margin at both ends of the fine range | at least 60 | 67.302 | deg | ff_cold | 67.302 | 94.108 | met, extracted core |
+| lower edge of the contiguous range that the bands cover together | at most 2.3 | 2.102 | GHz | ff_cold | 1.5539 | 2.102 | met, extracted core |
+| upper edge of the contiguous range that the bands cover together | at least 2.7 | 2.907 | GHz | ss_hot | 2.907 | 3.9585 | met, extracted core |
+| overlap of each adjacent band pair, as a share of the smaller fine range | at least 30 | 72.018 | % | ss_hot | 72.018 | 85.005 | met, extracted core |
+| peak differential swing, the largest \ | outp - outn\ | of each stage, every band at mid control and bands 0 and 7 at the ends of the fine range (transistors, mismatch) | at least 300, at most 500 | 325.33 | mV | ss_cold sample 6 | 325.33 | 458.06 | met, extracted core |
+| CML-to-CMOS buffer output duty cycle, every band at mid control and bands 0 and 7 at the ends of the fine range (mismatch) | at least 45, at most 55 | 47.599 | % | ss_cold sample 5 | 47.599 | 51.24 | met, extracted core |
+| VCO frequency over divided frequency, every band at mid control and bands 0 and 7 at the ends of the fine range (mismatch) | at least 7.98, at most 8.02 | 7.9968 |  | ff_cold sample 1 | 7.9968 | 8.0024 | met, extracted core |
+| supply power of the whole IP at the top of the fine range in band 0 | at most 11 | 10.268 | mW | tt | 10.268 | 10.268 | met, extracted core |
+| frequency change per 100 mV of supply, band 3 at mid control | at most 1 | 0.25854 | %/100mV | tt | 0.25854 | 0.25854 | met, extracted core (stretch) |
+| phase noise at 1 MHz offset, estimated from the stages' .noise | no limit | −90.29 | dBc/Hz | tt | -90.29 | -90.29 | printed, extracted core, estimate (stretch) |
+| real-number model frequency against the transistors, every band at mid control and bands 0 and 7 at the ends of the fine range | at most 3 | 1.5131 | % | ss_cold | 0.72848 | 1.5131 | met, model |
+| 2.5 GHz from the nearer end of the chosen band's fine range after the search | at least 10 | 35.117 | % | ss_cold | 35.117 | 48.005 | met, model with logic |
+| failed checks of the self-checking search bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met, logic |
+| outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, logic |
+| worst setup slack of the routed search logic at the slow and fast corners with 5% derate | at least 0 | 0.2069 | ns | tt | 0.2069 | 0.2069 | met, routed logic |
+| worst hold slack of the routed search logic at the slow and fast corners with 5% derate | at least 0 | 0.0525 | ns | tt | 0.0525 | 0.0525 | met, routed logic |
+| detailed-route violations of the search logic | at most 0 | 0 |  | tt | 0 | 0 | met, routed logic |
+| kick release after vbn has settled within 10%, from enable and after 20 ns low, band 7 at the bottom of the fine range | at least 5 | 12.133 | ns | ss_cold | 12.133 | 28.117 | met, extracted core |
+| ring stage toggles while the kick holds the ring, from enable and after 20 ns low | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| supply current with en low, leakage only | at most 25 | 17.295 | uA | ff_hot | 0.0010309 | 17.295 | met, extracted core |
 
 The PEARL datasheet gives the swing's analysis, the figures per corner, the window and Kvco of every band, the
 tuning curves, start-up and the search, the model, the phase noise before and after the change, the layout and

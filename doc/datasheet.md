@@ -192,18 +192,26 @@ The swing bench prints for every stage and setting the peak differential swing a
 vdd − vrep over the same window (peak_ratio). The full run, six mismatch samples at each corner, every band at
 mid control and bands 0 and 7 at both ends of the window:
 
-@@SWINGTAB@@
+| Corner | Swing, least to greatest (mV) | Least at | Ratio to Vsw, least to greatest | Duty cycle (%) | clk_out over div_out |
+|---|---|---|---|---|---|
+| tt | 356.5 to 436.7 | sample 3, band 7 top | 0.420 to 0.497 | 49.40 to 50.57 | 7.9993 to 8.0009 |
+| ss_cold | 325.3 to 413.0 | sample 6, band 7 top | 0.405 to 0.496 | 47.60 to 51.24 | 7.9986 to 8.0017 |
+| ss_hot | 337.1 to 433.1 | sample 3, band 7 top | 0.409 to 0.507 | 48.47 to 50.76 | 7.9995 to 8.0012 |
+| ff_cold | 377.5 to 458.1 | sample 6, band 7 top | 0.427 to 0.502 | 49.22 to 50.32 | 7.9968 to 8.0024 |
+| ff_hot | 365.7 to 446.9 | sample 3, band 7 top | 0.410 to 0.486 | 49.09 to 50.40 | 7.9992 to 8.0011 |
 
-The ratio now lies at 0.41 to 0.51 against 0.38 to 0.47 on the release, and the least swing is again band 7 at
+The ratio now lies at 0.41 to 0.51, against 0.38 to 0.47 on the release,, and the least swing is again band 7 at
 the top of the window. The spread splits as follows:
 
 - Supply: Vsw grows 1.09 times from 1.08 to 1.32 V (reference bench), against 1.22 times on the release.
-- Band: band 0 swings up to @@BANDSPREAD@@ more than band 7 at the same corner and sample.
+- Band: band 0 swings 6 to 15% more than band 7 at the same corner, sample and end of the window.
 - Process and temperature: at 1.08 V the least swing of ss_cold and ss_hot, and at 1.32 V that of ff_cold and
-  ff_hot, lie within @@PTSPREAD@@ of each other.
-- Mismatch: @@MMSPREAD@@.
+  ff_hot, lie within 4% of each other.
+- Mismatch: over the six samples each value spreads with a sigma of 2.6 to 3.3% of its mean, averaged over the
+  settings of a corner, most at ss_hot; the 30-sample run is in the section Mismatch beyond CI.
 - The crossing that the release missed without mismatch, ff MOS at 105 C and 1.08 V with bcs passives, gives
-  @@XSWING@@ (`make crossings`, swing bench without mismatch).
+  349.1 to 402.4 mV against 291.9 mV on the release, and the least swing at any crossing is 334.9 mV, with wcs
+  passives under ff MOS at -40 C and 1.08 V (`make crossings`, swing bench without mismatch).
 
 ## Fine control
 
@@ -227,12 +235,12 @@ negative.
 | Band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | 0 | 3181 | 3361 | 2481 | 4166 | 3094 |
-| 1 | 3039 | 3202 | 2382 | 3991 | 2987 |
+| 1 | 3039 | 3202 | 2382 | 3990 | 2987 |
 | 2 | 2903 | 3049 | 2281 | 3826 | 2880 |
 | 3 | 2777 | 2906 | 2185 | 3673 | 2779 |
 | 4 | 2659 | 2771 | 2091 | 3530 | 2682 |
 | 5 | 2542 | 2638 | 1999 | 3387 | 2586 |
-| 6 | 2437 | 2517 | 1913 | 3260 | 2497 |
+| 6 | 2437 | 2517 | 1912 | 3260 | 2497 |
 | 7 | 2338 | 2403 | 1832 | 3138 | 2412 |
 
 ## Specification
@@ -244,32 +252,32 @@ named. The corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 105
 transistor runs with the core extracted from its layout and the other cells as schematics, which signoff prints
 as "on the schematic" since those cells have no layout.
 
-| Row | Limit | Least | Worst, where | Source | Status |
+| Row | Limit | Least to greatest | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| Band 3 at mid control, typical (GHz) | 2.3 to 2.7 | 2.483 | 2.483, tt | extracted | met |
-| Band 3 at mid control, clk_out over div_out | 7.98 to 8.02 | 7.9997 | 7.9997, ss_cold | extracted | met |
-| Enable to full swing, band 7, bottom of the window (ns) | at most 50 | 26.4 | 41.5, ss_hot | extracted | met |
-| Stage gain at balance, over the window, ss_cold | at least 3 | 3.90 | 3.90, ss_cold | extracted | met |
-| Replica loop phase margin (deg) | at least 60 | 65.5 | 65.5, ff_cold | extracted | met |
-| Lower edge of the bands' cover (GHz) | at most 2.3 | 1.589 | 2.235, ff_cold | extracted | met |
-| Upper edge of the bands' cover (GHz) | at least 2.7 | 2.804 | 2.804, ss_hot | extracted | met |
-| Adjacent band overlap (% of the smaller fine range) | at least 30 | 74.0 | 74.0, ff_hot | extracted | met |
-| Peak differential swing, six mismatch samples (mV) | 300 to 500 | 279.7 | 279.7, ss_hot sample 6 | extracted | missed, pending |
-| clk_out duty cycle, six mismatch samples (%) | 45 to 55 | 48.9 | 51.6, ss_cold sample 1 | extracted | met |
-| clk_out over div_out, six mismatch samples | 7.98 to 8.02 | 7.9976 | 7.9976, ss_hot sample 2 | extracted | met |
-| Supply power, band 0, top of the window, typical (mW) | at most 11 | 9.02 | 9.02, tt | extracted | met |
-| Supply pushing, band 3, mid control, typical (%/100 mV) | at most 1 (stretch) | 0.94 | 0.94, tt | extracted | met |
-| Phase noise at 1 MHz, typical (dBc/Hz) | reported | −89.2 | −89.2, tt | extracted, estimate | printed |
-| Model against the transistors (%) | at most 3 | 1.49 | 2.47, ff_cold | model | met |
-| 2.5 GHz from the nearer end of the chosen band's fine range (%) | at least 10 | 34.4 | 34.4, ff_cold | model with logic | met |
-| Failed checks of the search's testbench | 0 | 0 | 0 | logic, Icarus | met |
-| Unknown outputs after reset | 0 | 0 | 0 | logic, Icarus | met |
-| Setup slack of the routed search, slow and fast (ns) | at least 0 | 0.207 | 0.207, slow | routed logic | met |
-| Hold slack of the routed search, slow and fast (ns) | at least 0 | 0.053 | 0.053, fast | routed logic | met |
-| Detailed-route violations of the search | 0 | 0 | 0 | routed logic | met |
-| Kick release after vbn has settled (ns, own row) | at least 5 | 13.8 | 13.8, ss_cold | extracted | met |
-| Ring toggles while the kick holds it (own row) | 0 | 0 | 0, every corner | extracted | met |
-| Supply current with en low (µA, own row) | at most 25 | 0.001 | 16.3, ff_hot | extracted | met |
+| Band 3 at mid control, typical (GHz) | 2.3 to 2.7 | 2.479 | 2.479, tt | extracted | met |
+| Band 3 at mid control, clk_out over div_out | 7.98 to 8.02 | 7.9996 to 8.0002 | 7.9996, ss_hot | extracted | met |
+| Enable to full swing, band 7, bottom of the window (ns) | at most 50 | 28.8 to 45.4 | 45.4, ss_hot | extracted | met |
+| Stage gain at balance, over the window, ss_cold | at least 3 | 4.47 to 4.90 | 4.47, ss_cold | extracted | met |
+| Replica loop phase margin (deg) | at least 60 | 67.3 to 94.1 | 67.3, ff_cold | extracted | met |
+| Lower edge of the bands' cover (GHz) | at most 2.3 | 1.554 to 2.102 | 2.102, ff_cold | extracted | met |
+| Upper edge of the bands' cover (GHz) | at least 2.7 | 2.907 to 3.959 | 2.907, ss_hot | extracted | met |
+| Adjacent band overlap (% of the smaller fine range) | at least 30 | 72.0 to 85.0 | 72.0, ss_hot | extracted | met |
+| Peak differential swing, six mismatch samples (mV) | 300 to 500 | 325.3 to 458.1 | 325.3, ss_cold sample 6 | extracted | met |
+| clk_out duty cycle, six mismatch samples (%) | 45 to 55 | 47.60 to 51.24 | 47.60, ss_cold sample 5 | extracted | met |
+| clk_out over div_out, six mismatch samples | 7.98 to 8.02 | 7.9968 to 8.0024 | 7.9968, ff_cold sample 1 | extracted | met |
+| Supply power, band 0, top of the window, typical (mW) | at most 11 | 10.27 | 10.27, tt | extracted | met |
+| Supply pushing, band 3, mid control, typical (%/100 mV) | at most 1 (stretch) | 0.26 | 0.26, tt | extracted | met |
+| Phase noise at 1 MHz, typical (dBc/Hz) | reported | −90.3 | −90.3, tt | extracted, estimate | printed |
+| Model against the transistors (%) | at most 3 | 0.73 to 1.51 | 1.51, ss_cold | model | met |
+| 2.5 GHz from the nearer end of the chosen band's fine range (%) | at least 10 | 35.1 to 48.0 | 35.1, ss_cold | model with logic | met |
+| Failed checks of the search's testbench | 0 | 0 | 0, tt | logic, Icarus | met |
+| Unknown outputs after reset | 0 | 0 | 0, tt | logic, Icarus | met |
+| Setup slack of the routed search, slow and fast (ns) | at least 0 | 0.207 | 0.207, tt | routed logic | met |
+| Hold slack of the routed search, slow and fast (ns) | at least 0 | 0.052 | 0.052, tt | routed logic | met |
+| Detailed-route violations of the search | 0 | 0 | 0, tt | routed logic | met |
+| Kick release after vbn has settled (ns, own row) | at least 5 | 12.1 to 28.1 | 12.1, ss_cold | extracted | met |
+| Ring toggles while the kick holds it (own row) | 0 | 0 | 0, tt | extracted | met |
+| Supply current with en low (µA, own row) | at most 25 | 0.00103 to 17.3 | 17.3, ff_hot | extracted | met |
 
 ## Results
 
@@ -282,19 +290,19 @@ The figures per corner below come from the same full run, from the bench named b
 | Fine range f(0.87 V) / f(0.65 V) over the bands | 1.260 to 1.285 | 1.310 to 1.339 | 1.231 to 1.259 | 1.301 to 1.328 | 1.225 to 1.253 | bands |
 | Mid control's position in the fine range, p_mid (%) | 37.3 to 38.8 | 33.2 to 35.0 | 37.8 to 39.3 | 38.2 to 39.7 | 41.4 to 42.5 | bands |
 | Adjacent band overlap (% of the smaller fine range) | 75.6 to 81.3 | 79.1 to 83.0 | 72.0 to 78.4 | 80.6 to 85.0 | 74.2 to 81.1 | bands |
-| Enable to full swing, t_full, first enable and re-enable (ns) | 36.1, 36.1 | 44.5, 44.5 | 45.3, 45.4 | 28.8, 28.8 | 30.0, 30.0 | startup |
+| Enable to full swing, t_full, first enable and re-enable (ns) | 36.1, 36.1 | 44.5, 44.5 | 45.3, 45.4 | 28.8, 28.8 | 30.0, 29.9 | startup |
 | Kick release after vbn has settled, first enable and re-enable (ns) | 20.2, 23.0 | 12.1, 28.1 | 16.6, 23.4 | 20.0, 20.7 | 17.9, 18.3 | startup |
 | Peak of vbn over its settled value | 1.010 | 1.004 | 1.006 | 1.017 | 1.024 | startup |
 | Replica loop phase margin (deg), both window ends | 85.7, 83.7 | 87.0, 84.2 | 94.1, 94.0 | 71.1, 67.3 | 83.7, 83.1 | loop |
-| Replica loop unity gain (MHz), both window ends | 99.9, 112.4 | 95.1, 107.5 | 41.8, 40.5 | 154.1, 174.8 | 89.2, 98.3 | loop |
+| Replica loop unity gain (MHz), both window ends | 100.0, 112.4 | 95.2, 107.5 | 41.8, 40.5 | 154.1, 174.9 | 89.2, 98.3 | loop |
 | Supply current with en low (µA) | 0.202 | 0.00103 | 1.09 | 0.047 | 17.3 | idle |
 
 Over all corners, with six mismatch samples each, every band at mid control and bands 0 and 7 at both ends
 of the window (swing bench; the table per corner is in the section Swing):
 
-- Peak differential swing @@SWRANGE@@, against 300 to 500 mV, the least in band 7 at the top of the window.
-- clk_out duty cycle @@DUTYRANGE@@.
-- clk_out over div_out @@DIVRANGE@@.
+- Peak differential swing 325.3 to 458.1 mV (least at ss_cold, sample 6), against 300 to 500 mV, the least in band 7 at the top of the window.
+- clk_out duty cycle 47.60 to 51.24%, widest at ss_cold.
+- clk_out over div_out 7.9968 to 8.0024.
 
 Other rows of the full run: stage gain at balance 4.47 to 4.90 at ss_cold over the window (gain bench, the
 ratio of adjacent stage outputs in the closed ring), supply power 10.27 mW at tt in band 0 at the top of the
@@ -326,9 +334,10 @@ sits within 1.9 mV of vref.
 
 The pushing bench moves vdd by ±50 mV at tt in band 3 at mid control. With the control referred to vdd
 (vctrl = vdd − vtune, as the loop filter of a PLL on the same supply would hold it) the frequency moves by
-0.94% per 100 mV, which the stretch row binds. With the control held to ground the PMOS loads see the whole
-supply step as a change of vtune, and the frequency moves by 8.79% per 100 mV (the same run, figure
-push_ground_pct). The fine control should therefore be referred to vdd.
+0.26% per 100 mV, which the stretch row binds (0.94% on the release, whose Vsw followed 22/31 of the
+supply). With the control held to ground the PMOS loads see the whole supply step as a change of
+vtune, and the frequency moves by 11.7% per 100 mV (the same run, figure push_ground_pct). The fine control
+should therefore be referred to vdd.
 
 ## Model
 
@@ -513,24 +522,37 @@ ss_cold, 45.95% against at least 45%. ff_cold was not run with 30 samples.
 
 ## Crossing corners
 
-The shortest bench of each block was run once at ten crossings that the specification's ranges allow (`make
-crossings`, 2026-12-25, core extracted): ss MOS at -40 C and 1.32 V, ff MOS at 105 C and 1.08 V, and wcs
-passives under ff MOS and bcs passives under ss MOS at both temperature ends and both supply ends. The buffer and
-the divider run at their fastest there (band 0 at the top of the window) and the start-up at its slowest (band 7
-at the bottom). [PEARL at the crossing corners](crossings.md) holds every figure.
+Every bench that holds a row at corners was run once at ten crossings that the specification's ranges allow
+(`make crossings` of 2026-12-26 on the changed design, core extracted; the swing bench without mismatch): ss MOS
+at -40 C and 1.32 V, ff MOS at 105 C and 1.08 V, and wcs passives under ff MOS and bcs passives under ss MOS at
+both temperature ends and both supply ends. Each bench keeps its own settings there: the buffer and the divider
+run at their fastest in band 0 at the top of the window, and the start-up at its slowest in band 7 at the
+bottom. [PEARL at the crossing corners](crossings.md) holds every figure and names every miss.
 
-No row is missed at the crossings:
+No row that binds at every corner is missed at the crossings:
 
-- replica loop phase margin 64.7 degrees or more, least with wcs passives under ff MOS at -40 C and 1.32 V;
-- kick margin 7.3 ns or more, least with bcs passives under ss MOS at 105 C and 1.08 V;
-- t_full at most 41.0 ns;
-- in band 0 at the top of the window, duty cycle 49.9 to 51.6% and clk_out over div_out 7.9998 to 8.0002;
-- the bands cover at least 2.17 to 3.07 GHz at every crossing, with 65.4% or more of overlap.
+- peak differential swing without mismatch 334.9 to 437.4 mV, least with wcs passives under ff MOS at -40 C and
+  1.08 V; 349.1 mV at ff MOS, 105 C, 1.08 V with bcs passives, which the release missed at 291.9 mV;
+- duty cycle 49.69 to 50.67% and clk_out over div_out 7.9977 to 8.0172 over the swing bench's settings; the
+  ratio comes closest to its limit, 8.0172 at ss MOS with bcs passives at -40 C and 1.08 V, in band 4 at mid
+  control, the slot after the step from band 3 in which all three bits change. There the divider's first edge
+  after the step moves, as at the ends of the window (see the bench windows in benches/windows.inc), and that
+  slot still opens 1.5 ns after its step;
+- replica loop phase margin 63.2 degrees or more, least with wcs passives under ff MOS at -40 C and 1.32 V;
+- kick margin 7.26 ns or more, least with bcs passives under ss MOS at 105 C and 1.08 V, and no toggle under the
+  kick; t_full at most 45.0 ns;
+- the bands cover at least 2.08 to 3.14 GHz at every crossing, with 65.5% or more of overlap;
+- @@XMODEL@@
+- supply current with en low at most 17.3 µA.
 
-Band 3 at mid control lies at 2.25 to 2.77 GHz and the stage gain falls to 2.94 at ff MOS, 105 C and 1.08 V.
-Those rows bind only at tt and at ss_cold. A first run at the crossings gave 58.8 degrees and 5.9 ns at the two
-cases above, so the amplifier's input pair and the one-shot were changed (see the design failures), and both
-cases are rows of signoff/pearl_crossings.toml, which CI runs.
+Rows that the specification binds at fewer corners are printed there and judged by their limits in
+doc/crossings.md: band 3 at mid control lies at 2.21 to 2.80 GHz (bound at tt), the stage gain falls to 3.32 at
+ff MOS, 105 C and 1.08 V (bound at ss_cold), supply power reaches 12.69 mW with wcs passives under ff MOS at
+-40 C and 1.32 V (bound at tt, at most 11 mW), and supply pushing reaches 1.74 %/100 mV with bcs passives under
+ss MOS at 1.08 V (a stretch row at tt). The two cases that needed mending in the release's crossing run, the
+loop with wcs passives under ff MOS and the kick with bcs passives under ss MOS, are rows of
+signoff/pearl_crossings.toml, which CI runs; the kick's case was mended again on the changed design (one-shot
+of 176u, see the design failures).
 
 ## Not measured
 
