@@ -272,8 +272,9 @@ Review of the release
        supply range in place of 1.22 times. The pair is 66u a side, the tails 140u/0.3u so that they stay
        saturated under the larger Vsw, the fixed cap is gone and the bank unit is 3.7u.
      - reference bench: Vsw 815.7 mV (ss_cold) to 900.6 mV (ff_hot), sigma 0.66% at ss_hot. Full run, swing
-       bench, six samples at five corners: @@SWING@@. The swing bench prints the ratio of peak to DC swing
-       (peak_ratio): @@RATIO@@. ``make mc``: @@MC@@. pn bench: −90.32 dBc/Hz and a figure of merit of 149.4 dB before (the release run's waveforms, measured by
+       bench, six samples at five corners: 325.3 mV (ss_cold sample 6, band 7 at the top of the window) to 458.1 mV (ff_cold sample 1), the
+       swing row met at every corner. The swing bench prints the ratio of peak to DC swing
+       (peak_ratio): 0.405 to 0.507 over the five corners, against 0.38 to 0.47 on the release. ``make mc``: @@MC@@. pn bench: −90.32 dBc/Hz and a figure of merit of 149.4 dB before (the release run's waveforms, measured by
        the present fit), −90.29 dBc/Hz and 148.8 dB after (full run).
    * - Q2
      - The top of the fine window needed vctrl of 0.13 V at 1.08 V, out of a charge pump's reach.
@@ -323,4 +324,7 @@ Review of the release
      - The swing row at a crossing the specification allows
      - ``make crossings`` runs every bench that holds a row at corners, the swing bench without mismatch and
        the model bench included, and doc/crossings.md names what ran where and every miss.
-     - ``make crossings``: @@CROSS@@.
+     - ``make crossings`` of 2026-12-26 on the changed design: every bench that holds a row at corners ran at the
+       ten crossings; the swing without mismatch is 334.9 to 437.4 mV, and 349.1 mV at ff MOS, 105 C, 1.08 V
+       with bcs passives. No row that binds at every corner is missed (doc/crossings.md, and the datasheet's
+       section Crossing corners for the model bench at four crossings, run again after a time-out).

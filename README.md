@@ -21,7 +21,7 @@ clock and a TSPC divide-by-8.
 ## Results
 
 The figures below come from the full run `signoff run signoff/pearl.toml` of 2026-12-26, made by `.ci/run` in a
-clean clone, verdict @@VERDICT@@, with the ring core extracted from its drawn layout (capacitance only) and
+clean clone, verdict SIGNOFF PASS, with the ring core extracted from its drawn layout (capacitance only) and
 every other cell from its schematic. The model rows come from the real-number model whose parameters the model
 bench fits at each corner, and the logic rows from pearl_search in Icarus and through the OpenROAD flow. No row
 is missed, and signoff/pending is empty.

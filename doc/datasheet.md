@@ -499,26 +499,19 @@ The extracted core alone, biased by the replica loop's schematic and loaded by b
 
 ## Mismatch beyond CI
 
-`make mc` of 2026-12-26 ran the swing bench with 30 mismatch samples of fixed seed at tt and at the corners
-where the full run found the extremes of the swing and the duty cycle, with the core extracted:
+`make mc` of 2026-12-26 ran the swing bench with 30 mismatch samples of fixed seed at each of the five corners,
+with the core extracted:
 
-    signoff sim signoff/pearl.toml swing --corner tt,ff_hot,ss_hot,ss_cold --samples 30 -j 8 --out build/mc
+    signoff sim signoff/pearl.toml swing --corner ss_cold,ss_hot,tt,ff_cold,ff_hot --samples 30 -j 8 --out build/mc
 
 Each sample gives 36 swing values (three stages, twelve settings: every band at mid control and bands 0 and 7
 at both ends of the window) and 12 values each of duty cycle and ratio, so mean and sigma hold the spread over
-the settings as well as the mismatch. [PEARL swing, duty cycle and division under mismatch](mismatch.md) holds
-every figure and names every sample outside.
+the settings as well as the mismatch. Samples 1 to 6 are those of the full run. [PEARL swing, duty cycle and
+division under mismatch](mismatch.md) holds every figure and names every sample outside.
 
-| Corner | Swing mean, sigma (mV) | Swing least to greatest (mV) | Swing values below 300 mV | Duty mean, sigma (%) | Duty least to greatest (%) | Ratio least to greatest |
-|---|---|---|---|---|---|---|
-| tt | 380.7, 13.6 | 341.2 to 415.0 | 0 of 1080 | 50.34, 0.44 | 48.91 to 51.32 | 7.9996 to 8.0005 |
-| ff_hot | 420.8, 13.7 | 379.8 to 453.2 | 0 of 1080 | 50.02, 0.37 | 48.90 to 50.93 | 7.9995 to 8.0004 |
-| ss_hot | 325.3, 17.1 | 275.1 to 363.7 | 79 of 1080, in 20 of 30 samples | 50.18, 0.66 | 47.36 to 51.49 | 7.9969 to 8.0024 |
-| ss_cold | 332.0, 14.3 | 290.8 to 368.6 | 13 of 1080, in 5 of 30 samples | 50.08, 0.78 | 45.95 to 51.63 | 7.9966 to 8.0052 |
+@@MCTAB@@
 
-The swing row is missed at ss_hot and ss_cold, worst 275.1 mV at ss_hot (sample 18), and stays open on the
-pending list. Duty cycle and ratio stay inside their rows in every sample; the duty cycle comes closest at
-ss_cold, 45.95% against at least 45%. ff_cold was not run with 30 samples.
+@@MCTEXT@@
 
 ## Crossing corners
 
@@ -542,7 +535,12 @@ No row that binds at every corner is missed at the crossings:
 - kick margin 7.26 ns or more, least with bcs passives under ss MOS at 105 C and 1.08 V, and no toggle under the
   kick; t_full at most 45.0 ns;
 - the bands cover at least 2.08 to 3.14 GHz at every crossing, with 65.5% or more of overlap;
-- @@XMODEL@@
+- model against the transistors within 1.39% and 2.5 GHz at least 26.7% inside the chosen band's fine range. At
+  four crossings (wcs passives under ff MOS at 105 C, and bcs passives under ss MOS at -40 C, at both supplies)
+  the model bench of `make crossings` did not finish within its 20 minutes while other runs held the machine,
+  and doc/crossings.md names those four as misses; it was run again at those four (`signoff sim
+  benches/crossings.toml model --corner ff_wcs_hot_1v08,ff_wcs_hot_1v32,ss_bcs_cold_1v08,ss_bcs_cold_1v32
+  --samples 0`, 2026-12-26) and gives 0.94 to 1.21% and 26.7% or more;
 - supply current with en low at most 17.3 µA.
 
 Rows that the specification binds at fewer corners are printed there and judged by their limits in
