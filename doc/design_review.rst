@@ -274,7 +274,8 @@ Review of the release
      - reference bench: Vsw 815.7 mV (ss_cold) to 900.6 mV (ff_hot), sigma 0.66% at ss_hot. Full run, swing
        bench, six samples at five corners: 325.3 mV (ss_cold sample 6, band 7 at the top of the window) to 458.1 mV (ff_cold sample 1), the
        swing row met at every corner. The swing bench prints the ratio of peak to DC swing
-       (peak_ratio): 0.405 to 0.507 over the five corners, against 0.38 to 0.47 on the release. ``make mc``: @@MC@@. pn bench: −90.32 dBc/Hz and a figure of merit of 149.4 dB before (the release run's waveforms, measured by
+       (peak_ratio): 0.405 to 0.507 over the five corners, against 0.38 to 0.47 on the release. ``make mc`` of 2026-12-26, 30 samples at the five corners: 322.4 to 460.0 mV,
+       none outside; at ss_hot 9 of 30 samples timed out (named in doc/mismatch.md). pn bench: −90.32 dBc/Hz and a figure of merit of 149.4 dB before (the release run's waveforms, measured by
        the present fit), −90.29 dBc/Hz and 148.8 dB after (full run).
    * - Q2
      - The top of the fine window needed vctrl of 0.13 V at 1.08 V, out of a charge pump's reach.
@@ -312,7 +313,8 @@ Review of the release
      - A change for Q1 or Q2 could push them out
      - The loop was compensated again for the wider tails (Miller 1.35 pF); the duty cycle was left as it was.
      - Full run: phase margin 67.3 degrees or more (ff_cold), pushing 0.26 %/100 mV at tt. ``make mc``, 30 samples at the five corners: duty cycle
-       @@MCDUTY@@.
+       47.40 to 52.86%, two points or more from either limit, closest at ss_cold (ss_hot with 21 of
+       its 30 samples).
    * - Q6
      - ``make sim BENCH=vco CORNER=tt`` failed on a fresh clone, as the layout was not built.
      - The README's main command

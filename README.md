@@ -66,7 +66,10 @@ benches at five corners each.
 The PEARL datasheet gives the swing's analysis, the figures per corner, the window and Kvco of every band, the
 tuning curves, start-up and the search, the model, the phase noise before and after the change, the layout and
 the schematic against the extracted core. The crossing corners and a 30-sample mismatch run are recorded in
-doc/crossings.md and doc/mismatch.md: @@CROSSMC@@
+doc/crossings.md and doc/mismatch.md: no row that binds at every
+corner is missed at the ten crossings (`make crossings` of 2026-12-26, swing without mismatch 334.9 mV or more),
+and with 30 samples at each corner (`make mc` of 2026-12-26, extracted core) the swing stays within 322.4 to
+460.0 mV and the duty cycle within 47.40 to 52.86%; 9 of the 30 samples at ss_hot timed out and are named there.
 
 ## Use
 

@@ -325,10 +325,12 @@ from rest when it falls, and full swing follows within one or two cycles.
 
 ### Loop and tails
 
-The tails bench (`signoff sim benches/design.toml tails --schematic` at the five corners, 2026-12-25) probes
-devices inside the cells and runs on the schematic. Vds less Vdsat is 43 to 262 mV for a ring tail and 46 to
-199 mV for the replica's tail, the ring's tail current is 0.939 to 1.056 times twice the replica's, and vsense
-sits within 1.9 mV of vref.
+The tails bench (`signoff sim benches/design.toml tails --schematic` at the five corners, 2026-12-26, on the
+changed design) probes devices inside the cells and runs on the schematic, band 3 at both ends of the window.
+Vds less Vdsat is 39 to 324 mV for a ring tail and 1.2 to 256 mV for the replica's tail, the least at ss_hot,
+where the replica's tail is only just saturated at one end of the window. The ring's tail current is 0.960 to
+1.067 times twice the replica's, vsense sits within 2.2 mV of vref, and the amplifier's input device keeps 100 mV
+or more above its Vdsat.
 
 ### Supply pushing
 
@@ -509,9 +511,20 @@ at both ends of the window) and 12 values each of duty cycle and ratio, so mean 
 the settings as well as the mismatch. Samples 1 to 6 are those of the full run. [PEARL swing, duty cycle and
 division under mismatch](mismatch.md) holds every figure and names every sample outside.
 
-@@MCTAB@@
+| Corner | Samples | Swing mean, sigma (mV) | Swing least to greatest (mV) | Swing values outside 300 to 500 mV | Duty mean, sigma (%) | Duty least to greatest (%) | Ratio least to greatest |
+|---|---|---|---|---|---|---|---|
+| tt | 30 | 393.5, 15.6 | 353.6 to 436.7 | 0 of 1080 | 50.28, 0.46 | 49.33 to 51.57 | 7.9984 to 8.0024 |
+| ss_cold | 30 | 363.6, 17.8 | 322.4 to 413.0 | 0 of 1080 | 50.15, 0.81 | 47.40 to 52.86 | 7.9975 to 8.0025 |
+| ss_hot | 21 | 381.0, 20.4 | 337.1 to 433.7 | 0 of 756 | 50.14, 0.58 | 48.47 to 52.08 | 7.9993 to 8.0012 |
+| ff_cold | 30 | 418.9, 14.8 | 375.2 to 460.0 | 0 of 1080 | 50.00, 0.39 | 49.21 to 51.09 | 7.9967 to 8.0040 |
+| ff_hot | 30 | 409.0, 15.4 | 364.2 to 449.0 | 0 of 1080 | 49.99, 0.42 | 48.94 to 51.11 | 7.9983 to 8.0019 |
 
-@@MCTEXT@@
+No swing value of a finished sample lies outside 300 to 500 mV: the least is 322.4 mV at ss_cold and the
+greatest 460.0 mV at ff_cold. The duty cycle stays within 47.40 to 52.86%, two points or more from either limit,
+closest at ss_cold, and clk_out over div_out within 7.9967 to 8.0040. At ss_hot 9 of the 30 samples (11 to 18
+and 27) gave no value: ngspice had not finished after signoff's 30 minutes, as those runs had been held at the
+lowest priority beside a CI run, and doc/mismatch.md names them as misses. The full run's six samples at ss_hot
+are met.
 
 ## Crossing corners
 
