@@ -306,7 +306,8 @@ Review of the release
        the analog and crossing sign-offs run beside the main one.
      - Timing runs of the swing bench at tt and at one mismatch sample of ss_hot and ff_cold against 10 ps
        steps (stated beside the steps in the decks). Wall time of two clean-clone CI runs in the README:
-       @@CI@@.
+       1837 s with nothing beside it and 1929 s with ``make mc`` beside it at the lowest priority, against
+       2034 to 2199 s before: still above the 30 minutes, and the case stays open.
    * - Q5
      - Thin margins: 45.95% of duty cycle at ss_cold in the 30-sample run, 65.5 degrees of phase margin at
        ff_cold, 0.94 %/100 mV of pushing.

@@ -31,9 +31,11 @@ zero DRC errors, an LVS match and core_function 2.523 GHz on the extracted core,
 signoff/pearl_crossings.toml` holds two cases that the crossing corners showed, the loop with wcs passives under
 ff MOS (phase margin 63.2 degrees, at least 60) and the kick with bcs passives under ss MOS (kick margin
 7.26 ns, at least 5), SIGNOFF PASS. Four planted faults are caught: two circuit faults and a logic fault in
-signoff/pearl.toml and a layout fault in signoff/pearl_core.toml. CI's whole `.ci/run` took @@CI1@@ in a clean
-clone with an empty HOME on 8 cores on 2026-12-26, and @@CI2@@ in a second clean-clone run of the final commit.
-Of the sign-off's benches, the swing bench's 30 runs take the most time, then the model, startup and bands
+signoff/pearl.toml and a layout fault in signoff/pearl_core.toml. CI's whole `.ci/run` passed and took 1837 s (30.6 minutes) in a clean clone of the
+commit before this record (45b2614) with an empty HOME on 8 cores on 2026-12-26, with nothing else running, and
+1929 s in an earlier clean-clone run of the same sources (6443b9e) while `make mc` ran beside it at the lowest
+priority. Both are above the 30 minutes that CI aims at: the planted fault on the model's band bits repeats the
+model bench at five corners (318 s of the first run). Of the sign-off's benches, the swing bench's 30 runs take the most time, then the model, startup and bands
 benches at five corners each.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
