@@ -329,3 +329,27 @@ ring with an ideal regulation loop in place of the amplifier, made while sizing 
   between the two-via pad where vbn drops to Metal2 on each stage's axis and the tail straps' Metal2 either side.
 - Cause: the pad of two vias is 0.7 um wide, and the tail straps' Metal2 lines stand 0.53 um from the axis.
 - Fix: one via there. `signoff run signoff/pearl_core.toml` then gives zero DRC errors, an LVS match and PASS.
+
+## Divider ratio after the step from band 0 to band 7
+- Seen: a clean-clone CI run with swing slots of two divided periods: clk_out over div_out 8.082 at ss_cold
+  sample 1, in band 7 at the top of the window, against at most 8.02.
+- Cause: after the step from band 0 to band 7 the divider's first output edge came 117 ps early, and with two
+  divided periods in the slot that one edge moved the ratio by 1%.
+- Fix: band 7's slot at both ends opens one divided period after the step (swing_settle_step, 7.5 ns). The same
+  sample then gives 7.99966. At a crossing (bcs passives under ss MOS, -40 C, 1.08 V) band 4 at mid control,
+  after the step in which all three bits change, still reads 8.0172; that slot keeps swing_settle.
+
+## CI above 30 minutes after the cuts
+- Seen: clean-clone CI runs of 1837 s with nothing beside them and 1929 s with `make mc` beside them at the
+  lowest priority, after the running starts, the two-period swing slots and the 15 ps swing steps (from 2034 to
+  2199 s before).
+- Cause: the benches that measure frequency went back to 10 ps steps, band 7's slots at the ends grew, and the
+  planted fault on the model's band bits repeats the model bench at five corners (318 s).
+- Fix: not yet; the case stays open in the design review.
+
+## Mismatch and crossing runs timed out under load
+- Seen: `make mc` and `make crossings` run beside CI runs at the lowest priority: 9 of 30 swing samples at
+  ss_hot and the model bench at four crossings did not finish within signoff's time limits.
+- Cause: the runs were starved of the cores, not slow in themselves.
+- Fix: the model bench was run again at the four crossings; the nine ss_hot samples are named as misses in the
+  mismatch record and need a run of `make mc` on a quiet machine.
