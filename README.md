@@ -62,7 +62,7 @@ benches at five corners each.
 | worst hold slack of the routed search logic at the slow and fast corners with 5% derate | at least 0 | 0.0525 | ns | tt | 0.0525 | 0.0525 | met, routed logic |
 | detailed-route violations of the search logic | at most 0 | 0 |  | tt | 0 | 0 | met, routed logic |
 | kick release after vbn has settled within 10%, from enable and after 20 ns low, band 7 at the bottom of the fine range | at least 5 | 12.133 | ns | ss_cold | 12.133 | 28.117 | met, extracted core |
-| ring stage toggles while the kick holds the ring, from enable and after 20 ns low | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| ring stage toggles while the kick holds the ring, from enable and after 20 ns low, band 7 at the bottom of the fine range | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
 | supply current with en low, leakage only | at most 25 | 17.295 | uA | ff_hot | 0.0010309 | 17.295 | met, extracted core |
 
 The PEARL datasheet gives the swing's analysis, the figures per corner, the window and Kvco of every band, the
@@ -112,8 +112,8 @@ ngspice processes of its own at each corner:
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | in | high starts bias, replica loop and ring; low draws no static current |
-| vctrl | in | fine control at the load PMOS gates; vtune = vdd − vctrl, window 0.65 to 0.87 V, mid 0.76 V |
+| en | in | high, once vdd has settled, starts bias, replica loop and ring; low draws no static current |
+| vctrl | in | fine control at the load PMOS gates; vtune = vdd − vctrl, window 0.65 to 0.87 V, mid 0.76 V; outputs specified inside the window only |
 | b0, b1, b2 | in | coarse band, code 0 is the fastest |
 | clk_out | out | buffered VCO clock, CMOS |
 | div_out | out | clk_out divided by 8, CMOS |

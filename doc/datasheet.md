@@ -41,8 +41,9 @@ techniques", IEEE Journal of Solid-State Circuits, November 1996. We changed it 
 - The coarse band comes from switched MIM banks, and a counter-based search picks the band at mid control.
 - The ring has three stages, to reach 2.5 GHz at 1.08 V.
 - The kick, a one-shot clamp on stage 1 released after the tail bias has settled, unbalances the ring so that
-  it starts from rest in a noiseless simulation as in silicon. The loop approaches its point from below, so the
-  ring stays latched until the kick falls, and the one-shot re-arms whenever en is low.
+  it starts from rest in a noiseless simulation as in silicon. The loop approaches its point from below, so at
+  the bottom of the fine window the ring stays latched until the kick falls. Higher in the window the ring can
+  start to oscillate while the kick is still high. The one-shot re-arms whenever en is low.
 
 ## Ports and operating conditions
 
@@ -54,6 +55,13 @@ techniques", IEEE Journal of Solid-State Circuits, November 1996. We changed it 
 | b0, b1, b2 | in | CMOS | coarse band, code 0 is the fastest |
 | clk_out | out | CMOS | buffered VCO clock |
 | div_out | out | CMOS | clk_out divided by 8 |
+
+en must rise after vdd has settled. With en tied to vdd and a supply that steps up within a few nanoseconds,
+full swing at ss_hot comes later than the 50 ns of the specification.
+
+The figures hold with clk_out loaded by 30 fF and one inverter (PMOS 2u/0.13u, NMOS 1u/0.13u) and div_out by
+10 fF and one inverter (PMOS 1u/0.13u, NMOS 0.5u/0.13u), as in the benches. A heavier load on clk_out must be
+buffered, because the duty cycle falls with the load and leaves 45 to 55% under a heavy one.
 
 The junction temperature range is -40 to 105 C.
 
@@ -225,6 +233,11 @@ either rail, which a charge pump's source and sink can reach:
 | 1.20 V | 0.33 V | 0.44 V | 0.55 V |
 | 1.32 V | 0.45 V | 0.56 V | 0.67 V |
 
+The output path is specified inside the window only. Below it, toward vctrl at ground, the ring at ss_cold in
+band 0 runs faster than the divider and then the buffer can follow: div_out divides by more than 8 and then
+stops, and clk_out stops, while the ring runs on. A PLL must therefore hold vctrl at or above the window's top,
+because a divided clock that slows as the VCO speeds up can hold its loop at the rail.
+
 The window starts above the load PMOS's threshold at ss_cold (vtp bench), where the PMOS adds current as the
 square of its overdrive, and mid control lies at 33.2 to 42.5% of the fine range at every corner (p_mid, bands
 bench of the full run). Kvco below, in MHz/V of vtune, is the slope at mid control of the parabola through the
@@ -276,7 +289,7 @@ as "on the schematic" since those cells have no layout.
 | Hold slack of the routed search, slow and fast (ns) | at least 0 | 0.052 | 0.052, tt | routed logic | met |
 | Detailed-route violations of the search | 0 | 0 | 0, tt | routed logic | met |
 | Kick release after vbn has settled (ns, own row) | at least 5 | 12.1 to 28.1 | 12.1, ss_cold | extracted | met |
-| Ring toggles while the kick holds it (own row) | 0 | 0 | 0, tt | extracted | met |
+| Ring toggles while the kick holds it, band 7 at the bottom of the fine range (own row) | 0 | 0 | 0, tt | extracted | met |
 | Supply current with en low (µA, own row) | at most 25 | 0.00103 to 17.3 | 17.3, ff_hot | extracted | met |
 
 ## Results
@@ -546,7 +559,7 @@ No row that binds at every corner is missed at the crossings:
   slot still opens 1.5 ns after its step;
 - replica loop phase margin 63.2 degrees or more, least with wcs passives under ff MOS at -40 C and 1.32 V;
 - kick margin 7.26 ns or more, least with bcs passives under ss MOS at 105 C and 1.08 V, and no toggle under the
-  kick; t_full at most 45.0 ns;
+  kick at the bottom of the window; t_full at most 45.0 ns;
 - the bands cover at least 2.08 to 3.14 GHz at every crossing, with 65.5% or more of overlap;
 - model against the transistors within 1.39% and 2.5 GHz at least 26.7% inside the chosen band's fine range. At
   four crossings (wcs passives under ff MOS at 105 C, and bcs passives under ss MOS at -40 C, at both supplies)
